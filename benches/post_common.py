@@ -1,0 +1,44 @@
+"""Shared steps of the benches' post scripts."""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measurement import MeasurementError, read_wrdata, sine_fit  # noqa: E402
+
+LO_FLOOR = 0.5  # V peak differential at the end of a record
+RECORD_AFTER_ENABLE = 100e-9
+
+
+def load(name):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    return read_wrdata(folder / name)
+
+
+def fail(message):
+    print(f"no figure: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def window(t, t_stop, length):
+    if t_stop > t[-1] + 1e-12:
+        raise MeasurementError(f"window ends at {t_stop:.3g} s, after the record")
+    return t_stop - length, t_stop
+
+
+def check_record(t, t_enable, vectors):
+    """The R7 rules: the record runs long enough and the LO is up at its end."""
+    if t[-1] - t_enable < RECORD_AFTER_ENABLE:
+        raise MeasurementError(
+            f"record ends {1e9 * (t[-1] - t_enable):.1f} ns after enable, under 100 ns")
+    t_start = t[-1] - 3e-9
+    for name, v in vectors.items():
+        amplitude = sine_fit(t, v, t_start, t[-1]).amplitude
+        if amplitude < LO_FLOOR:
+            raise MeasurementError(
+                f"{name} is {amplitude:.3f} V peak differential at the end, under {LO_FLOOR} V")
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")

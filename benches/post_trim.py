@@ -1,0 +1,52 @@
+import numpy as np
+
+from post_common import MeasurementError, check_record, fail, figure, load, window
+from measurement import imbalance_db, iq_phase_deg, sine_fit, worst
+
+T_ENABLE = 10.05e-9
+PHASE_WINDOW = 6e-9
+DETECTOR_WINDOW = 2e-9
+
+# code, end of its segment (s)
+SEGMENTS = [(32, 60e-9), (31, 85e-9), (33, 110e-9), (16, 135e-9), (48, 160e-9), (0, 185e-9),
+            (63, 210e-9)]
+
+try:
+    record = load("trim.txt")
+    t, lo_i, lo_q, det = record["time"], record["lo_i"], record["lo_q"], record["det"]
+    check_record(t, T_ENABLE, {"lo_i": lo_i, "lo_q": lo_q})
+    phase, imbalance, amplitude, detector = {}, [], [], {}
+    for code, t_stop in SEGMENTS:
+        t_start, t_stop = window(t, t_stop, PHASE_WINDOW)
+        phase[code] = iq_phase_deg(t, lo_i, lo_q, t_start, t_stop)
+        a_i = sine_fit(t, lo_i, t_start, t_stop).amplitude
+        a_q = sine_fit(t, lo_q, t_start, t_stop).amplitude
+        imbalance.append(imbalance_db(a_i, a_q))
+        amplitude.append(min(a_i, a_q))
+        inside = (t >= t_stop - DETECTOR_WINDOW) & (t <= t_stop)
+        detector[code] = float(np.mean(det[inside]))
+except MeasurementError as error:
+    fail(str(error))
+
+for code, _ in sorted(SEGMENTS):
+    print(f"code {code}: {phase[code]:.3f} deg, detector {1e3 * detector[code]:.2f} mV")
+
+if not all(45 < p < 135 for p in phase.values()):
+    fail("Q does not lag I at every code")
+
+codes = sorted(phase)
+monotonic = all(phase[a] < phase[b] for a, b in zip(codes, codes[1:]))
+span = phase[63] - phase[0]
+if span == 0:
+    fail("the code does not move the phase")
+gain = (detector[0] - detector[63]) / span
+
+figure("phase_low_deg", min(phase[0], phase[63]))
+figure("phase_high_deg", max(phase[0], phase[63]))
+figure("phase_error_mid_deg", phase[32] - 90)
+figure("amp_imbalance_db", worst(imbalance))
+figure("lo_amp_v", min(amplitude))
+figure("detector_gain_mv_deg", 1e3 * gain)
+# steps 31 to 32 and 32 to 33, where the phase curve is steepest
+figure("step_mid_deg", max(abs(phase[32] - phase[31]), abs(phase[33] - phase[32])))
+figure("monotonic", 1 if monotonic else 0)

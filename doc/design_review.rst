@@ -1,0 +1,127 @@
+Design review findings
+======================
+
+The plan was reviewed twice before design work. The first review found R1 to R12, the second
+S1 to S3. This table keeps, for each finding, the failing case, its severity, the fix or the
+reason for none, and the test or run that would fail if the fault came back. "Now" marks a
+finding whose test runs in CI today; "later" one whose test comes with a part that is not built
+yet (the calibration model, the logic testbench and flow, the drawn core), each of which stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 22 7
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - When
+   * - R1
+     - Detector quads DC-coupled to the LO: the switches never leave weak inversion and no
+       decision sees the phase.
+     - serious
+     - Fed LO through cap_cmim, channels and filter at 0.3 V (``vdet``), PMOS-input preamp.
+     - trim bench prints ``detector_gain_mv_deg`` at every corner; main_corners.
+     - now
+   * - R2
+     - One-sided trim gives half the range.
+     - serious
+     - Second tree on the same string, ``trim_q = tap(64 - code)``.
+     - trim_phase_low and trim_phase_high at every corner.
+     - now
+   * - R3
+     - Trim voltage was also the coupling-gate bias; coupling collapses at code 0.
+     - serious
+     - Back-to-back varactors with the trim on their centre node through rppd; coupling gates
+       biased from ``vcpl``.
+     - trim bench: codes 0, 16, 31, 32, 33, 48 and 63, ``monotonic``, amp_imbalance and
+       amp_imbalance_mismatch.
+     - now
+   * - R4
+     - Per-instance length mismatch gives a pre-trim error beyond the trim range.
+     - serious
+     - MIM-dominated tank, varactors of L = 0.5 um in repeated instances (8 per tank node),
+       repeated cross-coupled and coupling devices, and coupling pairs of 2 x 12 um, which bring
+       the tank sensitivity to about 2 degrees per 5 fF.
+     - trim bench over the 10 mismatch samples prints ``phase_error_mid_deg``; calmodel's
+       error_before and residual_phase_mismatch.
+     - now (samples), later (calmodel)
+   * - R5
+     - DAC tree too slow at ss_cold near mid code.
+     - serious
+     - Taps from 0.05 to 0.35 V, NMOS-only trees, settling budgeted in cascade with the filter.
+     - dac_step bench (codes 32 to 48 and 48 to 40, every corner, ss_cold is the recorded case);
+       main_corners at ss_cold.
+     - now
+   * - R6
+     - Calibration runs on a rising supply before the QVCO can oscillate.
+     - serious
+     - ``bias_ok`` needs the reference current and a supply in range; the SAR reset is asserted
+       by en low or ``bias_ok`` low and released through two flops.
+     - Icarus reset test (en high from time zero, ``bias_ok`` late); bias bench supply ramp;
+       chain with a supply ramp.
+     - now (reset test, bias ramp), later (chain ramp)
+   * - R7
+     - A block that never starts passes both start-up rows.
+     - serious
+     - Benches print no figure when the LO is under 0.5 V peak differential at the end, the bias
+       current is out of its window or the record ends less than 100 ns after enable.
+     - planted fault ``bias_startup_branch_removed`` fails bias_startup; measurement tests of a
+       record that never starts and one that starts after its end.
+     - now
+   * - R8
+     - One-LSB limit against an S-shaped phase curve.
+     - moderate
+     - Range near +-10 degrees at tt, largest step near mid at most 0.4 degree.
+     - trim bench ``step_mid_deg`` (codes 31 to 33) at every corner; the full 64-code sweep.
+     - now (31 to 33), later (full sweep)
+   * - R9
+     - An en low pulse between clock edges never reached the SAR.
+     - moderate
+     - en low and ``bias_ok`` low reset every SAR flop at once.
+     - Icarus reset test (5 ns pulses mid-search and after ``cal_done``, clock stopped); the
+       self-checking testbench with 2, 5 and 15 ns pulses at each phase.
+     - now (part), later (full)
+   * - R10
+     - No run could show a calibration that fails to correct.
+     - moderate
+     - Chain skew of 12 fF on one tank node, about 5 degrees before trim, and the chain's post
+       refuses an error before trim under 3 degrees; comparator offset found by bisection in
+       calmodel.
+     - planted fault ``code_bus_open`` fails main_typical; the preamp-shrink fault with calmodel.
+     - now (bus), later (preamp)
+   * - R11
+     - LO buffer too weak for a real quad at 5.85 GHz.
+     - moderate
+     - Bench quad of four 20/0.13 um devices, buffer tails raised to 7 mA.
+     - tune bench ``lo_amp_top_v``, trim bench ``lo_amp_v``, at every corner.
+     - now
+   * - R12
+     - CI CPU estimate too low.
+     - moderate
+     - Short records, faults on the shortest rows, measured time per bench recorded.
+     - ``doc/cpu_time.rst``, from the CI run.
+     - now
+   * - S1
+     - A synthesiser moves vtune after ``cal_done``; the trim was made at another frequency and
+       repeating it by taking en low stopped the VCO.
+     - moderate
+     - bias_gen keeps the analog blocks running through en low pulses shorter than 100 ns, while
+       en low resets the SAR at once, so a short pulse repeats only the calibration.
+     - bias bench (en filter); a chain case that calibrates, moves vtune and calibrates again.
+     - later (chain case)
+   * - S2
+     - en tied high during a slow supply ramp: calibration ends below the minimum supply.
+     - serious
+     - ``bias_ok`` also needs the supply above a detector threshold between 1.0 and 1.12 V.
+     - bias bench supply ramp; a chain run over the supply ramp.
+     - now (bias), later (chain)
+   * - S3
+     - tune and trim benches without bias_gen judge the binding rows on ideal bias.
+     - moderate
+     - tune, trim and startup include bias_gen and trim_dac; the mismatch samples draw their
+       mismatch too.
+     - tune, trim and startup benches; amp_imbalance_mismatch.
+     - now

@@ -1,0 +1,15 @@
+from .waveform import (
+    MeasurementError,
+    SineFit,
+    crossings,
+    cycle_envelope,
+    envelope_t90,
+    frequency,
+    imbalance_db,
+    iq_phase_deg,
+    read_wrdata,
+    sine_fit,
+    time_to_fraction,
+    worst,
+    worst_by,
+)

@@ -1,0 +1,74 @@
+# nuthatch-lo
+
+nuthatch-lo is a self-calibrating quadrature LO for a 5 GHz direct-conversion WLAN receiver on
+IHP SG13G2 (sg13_lv devices, one 1.2 V supply). Two complementary cross-coupled LC VCOs are locked
+in quadrature by parallel coupling pairs, and series MOS varactors in the four coupling paths set
+the I/Q phase. At enable a SAR search over a 6-bit trim code moves the I-side and Q-side coupling
+varactors in opposite directions through a resistor-string DAC until a passive quadrature phase
+detector on the mixer-gate nodes reads zero, and then raises `cal_done`.
+
+```
+ vtune_p/n, band[1:0]
+        |                                   lo_i_p/n --> I mixer quad
+  +-----v------+      +-----------+             |
+  | qvco_core  |=====>| lo_buffer |--------+----+
+  |  I and Q   |=====>|  I and Q  |-----+  |    lo_q_p/n --> Q mixer quad
+  +--^----^----+      +-----------+     |  |
+ tank_coil x2  trim_i, trim_q        +--v--v----------+
+        |        ^                   | phase_detector |  two quads, 5 ns RC
+  +-----v----+   |                   +-------+--------+
+  | bias_gen |   +--- trim_dac <-- code[5:0]  | det_p/n
+  +----+-----+           ^                +--v---------+
+       | bias_ok         |                | comparator |<-- strobe
+   en, clk -------> sar_cal (RTL) <-------+------------+
+                        +--> cal_done
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on the build machines (`signoff help`).
+Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failing item stands in `signoff/pending`, the list of rows and parts not met or not built yet,
+each with its reason; CI prints it.
+
+## Use
+
+On a fresh machine with the EDA tools and the kit under `$PDK_ROOT`:
+
+```
+make main     # builds everything, runs the whole chain at tt: phase before and after, time to cal_done
+make check    # unit tests, the logic's reset test, and `signoff run` on every configuration
+```
+
+`make sim BENCH=trim CORNER=ss_cold` runs one bench at one corner, `make dac-step` the DAC step
+at ss_cold. `.ci/run` installs the packages it needs (see `requirements.txt`) and runs `make check`
+from a clean build.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.14 to 1.26 V, -20 to 85 C |
+| en | input | high enables the IP and starts a calibration; low resets the logic at once. A low pulse shorter than about 100 ns restarts only the calibration, and the analog blocks stay on |
+| clk | input | 50 MHz calibration clock, running from each rise of en until `cal_done` |
+| vtune_p, vtune_n | input | differential frequency control, -0.6 to +0.6 V about 0.6 V |
+| band1, band0 | input | coarse band; band 0 is the highest |
+| lo_i_p, lo_i_n, lo_q_p, lo_q_n | output | LO into the gates of a Gilbert switching quad; Q lags I by 90 degrees |
+| cal_done | output | high once the trim code is final |
+
+## Layout of the repository
+
+| Path | Content |
+|---|---|
+| `xschem/` | leaf cells: bias_gen, qvco_core, lo_buffer, phase_detector, comparator, trim_dac |
+| `spice/` | the top level `nuthatch_lo`, the tank coil model, the co-simulation wrapper of the logic |
+| `rtl/` | `sar_cal.sv`, the calibration logic |
+| `benches/` | ngspice decks and their post scripts |
+| `measurement/` | frequency, phase, amplitude and start-up extraction used by the post scripts |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `tests/` | measurement tests and their cases, the logic's reset test, planted faults |
+| `doc/` | design review table, CPU time per bench, notes on design failures |
