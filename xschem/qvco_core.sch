@@ -96,11 +96,11 @@ C {lab_pin.sym} 800 410 0 1 {name=l49 lab=vtune_n}
 C {lab_pin.sym} 760 440 0 0 {name=l50 lab=i_n}
 C {lab_pin.sym} 800 470 0 1 {name=l51 lab=vtune_n}
 C {lab_pin.sym} 800 440 0 1 {name=l52 lab=vtune_n}
-C {sg13g2_pr/cap_cmim.sym} 1040 440 0 0 {name=CB0IP model=cap_cmim w=11.3u l=11.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 440 0 0 {name=CB0IP model=cap_cmim w=10.1u l=10.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 410 0 1 {name=l53 lab=i_p}
 C {lab_pin.sym} 1040 470 0 1 {name=l54 lab=b0i_p}
-T {band 0 bit, 0.19 pF} 1070 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 440 0 0 {name=CB0IN model=cap_cmim w=11.3u l=11.3u m=1 spiceprefix=X}
+T {band 0 bit, 0.15 pF: bands overlap at ss_cold} 1070 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 440 0 0 {name=CB0IN model=cap_cmim w=10.1u l=10.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 410 0 1 {name=l55 lab=i_n}
 C {lab_pin.sym} 1300 470 0 1 {name=l56 lab=b0i_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MB0I l=0.13u w=50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -116,11 +116,11 @@ T {switch DC return} 290 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 660 0 0 {name=RB0IN w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 630 0 1 {name=l63 lab=b0i_n}
 C {lab_pin.sym} 520 690 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 780 660 0 0 {name=CB1IP model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 660 0 0 {name=CB1IP model=cap_cmim w=14.3u l=14.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 630 0 1 {name=l65 lab=i_p}
 C {lab_pin.sym} 780 690 0 1 {name=l66 lab=b1i_p}
-T {band 1 bit, 0.38 pF} 810 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 660 0 0 {name=CB1IN model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+T {band 1 bit, 0.31 pF} 810 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 660 0 0 {name=CB1IN model=cap_cmim w=14.3u l=14.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 630 0 1 {name=l67 lab=i_n}
 C {lab_pin.sym} 1040 690 0 1 {name=l68 lab=b1i_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 660 0 0 {name=MB1I l=0.13u w=100u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -260,10 +260,10 @@ C {lab_pin.sym} 20 1950 0 1 {name=l163 lab=vtune_n}
 C {lab_pin.sym} -20 1980 0 0 {name=l164 lab=q_n}
 C {lab_pin.sym} 20 2010 0 1 {name=l165 lab=vtune_n}
 C {lab_pin.sym} 20 1980 0 1 {name=l166 lab=vtune_n}
-C {sg13g2_pr/cap_cmim.sym} 260 1980 0 0 {name=CB0QP model=cap_cmim w=11.3u l=11.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 1980 0 0 {name=CB0QP model=cap_cmim w=10.1u l=10.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1950 0 1 {name=l167 lab=q_p}
 C {lab_pin.sym} 260 2010 0 1 {name=l168 lab=b0q_p}
-C {sg13g2_pr/cap_cmim.sym} 520 1980 0 0 {name=CB0QN model=cap_cmim w=11.3u l=11.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 1980 0 0 {name=CB0QN model=cap_cmim w=10.1u l=10.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1950 0 1 {name=l169 lab=q_n}
 C {lab_pin.sym} 520 2010 0 1 {name=l170 lab=b0q_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1980 0 0 {name=MB0Q l=0.13u w=50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -277,10 +277,10 @@ C {lab_pin.sym} 1040 2010 0 1 {name=l176 lab=vss}
 C {sg13g2_pr/rppd.sym} 1300 1980 0 0 {name=RB0QN w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 1950 0 1 {name=l177 lab=b0q_n}
 C {lab_pin.sym} 1300 2010 0 1 {name=l178 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CB1QP model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CB1QP model=cap_cmim w=14.3u l=14.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2170 0 1 {name=l179 lab=q_p}
 C {lab_pin.sym} 0 2230 0 1 {name=l180 lab=b1q_p}
-C {sg13g2_pr/cap_cmim.sym} 260 2200 0 0 {name=CB1QN model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 2200 0 0 {name=CB1QN model=cap_cmim w=14.3u l=14.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 2170 0 1 {name=l181 lab=q_n}
 C {lab_pin.sym} 260 2230 0 1 {name=l182 lab=b1q_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 2200 0 0 {name=MB1Q l=0.13u w=100u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
