@@ -2,7 +2,7 @@ CPU time per bench
 ==================
 
 Each run is one ngspice process on one thread. The times below are the wall times of single runs
-in the first CI run of the first-cut circuit (``signoff run signoff/nuthatch_lo.toml`` on a clean
+in the CI run of commit 4090731 of the first-cut circuit (``signoff run signoff/nuthatch_lo.toml`` on a clean
 clone, 8 cores, up to 8 runs at once), taken from the start and end of each run's folder. With
 every core busy they are close to the CPU time of each run.
 
@@ -50,7 +50,7 @@ every core busy they are close to the CPU time of each run.
      - 8 s
      -
 
-The architecture's budget was about 180 CPU-minutes and 25 minutes of CI. The first CI run took
+The architecture's budget was about 180 CPU-minutes and 25 minutes of CI. The CI run of commit 4090731 took
 about 2 hours: about 420 CPU-minutes of simulation, with the chain at three corners and its
 planted fault (another chain at tt) as the longest path. The chain is four times its budget of
 12 minutes because the DAC trees and the bias mirrors add about 500 devices to the QVCO path, and

@@ -23,7 +23,8 @@ yet (the calibration model, the logic testbench and flow, the drawn core), each 
        decision sees the phase.
      - serious
      - Fed LO through cap_cmim, channels and filter at 0.3 V (``vdet``), PMOS-input preamp.
-     - trim bench prints ``detector_gain_mv_deg`` at every corner; main_corners.
+     - trim bench prints ``detector_gain_mv_deg`` at every corner (2.2 to 3.9 mV/deg 25 ns after
+       a code step, under the 5 mV/deg target, listed in ``signoff/pending``); main_corners.
      - now
    * - R2
      - One-sided trim gives half the range.
@@ -52,9 +53,10 @@ yet (the calibration model, the logic testbench and flow, the drawn core), each 
      - DAC tree too slow at ss_cold near mid code.
      - serious
      - Taps from 0.05 to 0.35 V, NMOS-only trees, settling budgeted in cascade with the filter.
-     - dac_step bench (codes 32 to 48 and 48 to 40, every corner, ss_cold is the recorded case);
-       main_corners at ss_cold.
-     - now
+     - ``make dac-step`` at ss_cold (codes 32 to 48 and 48 to 40 into the varactor load): 15.2 ns
+       to a quarter LSB, over the 1 ns budget, listed in ``signoff/pending``; main_corners at
+       ss_cold calibrates to 0.18 degree all the same.
+     - now (recorded run)
    * - R6
      - Calibration runs on a rising supply before the QVCO can oscillate.
      - serious
@@ -75,7 +77,8 @@ yet (the calibration model, the logic testbench and flow, the drawn core), each 
      - One-LSB limit against an S-shaped phase curve.
      - moderate
      - Range near +-10 degrees at tt, largest step near mid at most 0.4 degree.
-     - trim bench ``step_mid_deg`` (codes 31 to 33) at every corner; the full 64-code sweep.
+     - trim bench ``step_mid_deg`` (codes 31 to 33) at every corner, at most 0.353 degree, and
+       0.456 in one mismatch sample (listed); the full 64-code sweep.
      - now (31 to 33), later (full sweep)
    * - R9
      - An en low pulse between clock edges never reached the SAR.
@@ -110,14 +113,18 @@ yet (the calibration model, the logic testbench and flow, the drawn core), each 
      - moderate
      - bias_gen keeps the analog blocks running through en low pulses shorter than 100 ns, while
        en low resets the SAR at once, so a short pulse repeats only the calibration.
-     - bias bench (en filter); a chain case that calibrates, moves vtune and calibrates again.
-     - later (chain case)
+     - the enable filter was checked by hand runs of bias_gen outside CI (a 90 ns low pulse keeps
+       the bias up, which turns off 141 to 217 ns after en falls); a chain case that calibrates,
+       moves vtune and calibrates again comes later.
+     - later
    * - S2
      - en tied high during a slow supply ramp: calibration ends below the minimum supply.
      - serious
      - ``bias_ok`` also needs the supply above a detector threshold between 1.0 and 1.12 V.
-     - bias bench supply ramp; a chain run over the supply ramp.
-     - now (bias), later (chain)
+     - bias bench supply ramp (start-up only); the detector threshold was found by hand runs of
+       bias_gen outside CI (1.04, 1.08 and 1.02 V at tt, ss_cold and ff_hot, on a 10 us ramp); a
+       chain run over the supply ramp comes later.
+     - later
    * - S3
      - tune and trim benches without bias_gen judge the binding rows on ideal bias.
      - moderate

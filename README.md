@@ -26,7 +26,41 @@ detector on the mixer-gate nodes reads zero, and then raises `cal_done`.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (every block as transistors, with estimated wire loads) in
+the CI run of commit a5a5600 (`signoff run signoff/nuthatch_lo.toml` on a clean clone). The worst
+corner is given; "tt, 10 samples" is the fixed-seed mismatch run. Nothing is drawn or extracted yet.
+The run's verdict is `SIGNOFF OPEN`: every failing item stands in `signoff/pending`, and both planted
+faults (the bias start-up branch removed, the code bus to trim_dac left open) were caught.
+
+| Row | Limit | Result | Corner | Source |
+|---|---|---|---|---|
+| tuning_low, contiguous range, low end | at most 5.15 GHz | 4.904 GHz | ss_cold | schematic |
+| tuning_high, contiguous range, high end | at least 5.85 GHz | 6.266 GHz | ff_hot | schematic |
+| trim_phase_low, smaller of codes 0 and 63 | at most 84 deg | 81.86 deg | ff_hot | schematic |
+| trim_phase_high, larger of codes 0 and 63 | at least 96 deg | 97.76 deg | ff_hot | schematic |
+| startup_time, enable to 90% of the LO | at most 50 ns | 26.2 ns | ss_cold | schematic |
+| bias_startup, enable and supply ramp | at most 50 ns | 9.7 ns | tt | schematic |
+| amp_imbalance, over the trim codes | at most 0.5 dB | 0.418 dB | ss_cold | schematic |
+| amp_imbalance_mismatch | at most 0.5 dB | 0.389 dB | tt, 10 samples | schematic |
+| main_typical, phase error after calibration | at most 1.5 deg | 0.328 deg | tt | schematic |
+| main_corners, phase error after calibration | at most 1.5 deg | 0.328 deg | tt (0.182 ss_cold, 0.265 ff_hot) | schematic |
+| phase_before_trim, with the 12 fF chain skew | reported | 4.56 deg | tt (4.49 ss_cold, 5.00 ff_hot) | schematic |
+| cal_done_time, enable to cal_done | at most 500 ns | 345.2 ns | every corner | schematic |
+| power, calibration running | at most 30 mW | 21.57 mW | tt | schematic |
+| residual_phase, residual_phase_mismatch, model_agreement | | not built (calmodel) | | pending |
+| logic rows (sar_bench, sar_flow) | | not built | | pending |
+
+Other figures of the same run:
+
+| Figure | Result | Corner |
+|---|---|---|
+| tuning range at tt | 4.89 to 6.29 GHz | tt |
+| LO amplitude at the mixer gates, top of band 0 | 0.664 V peak differential | ss_cold |
+| phase error at code 32 before trim, no skew | 0.005 deg (tt), up to 2.25 deg | tt, 10 samples |
+| detector output per degree, 25 ns after a code step | 2.17 mV/deg (3.46 at tt) | ss_cold |
+| largest phase step, codes 31 to 33 | 0.353 deg (0.456 in one sample) | ff_hot |
+| bias_gen supply current | 517 uA | ss_cold |
+
 
 ## Sign-off
 

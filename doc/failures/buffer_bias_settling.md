@@ -8,4 +8,4 @@ until then. The divider's PMOS switch also dropped 40 mV, which put `vbuf` at 0.
 
 Fix: the divider runs at 60 uA (a 5 kohm source) through an 8 um switch. `vbuf` is within 1% at
 20 ns after enable and sits at 0.74 V, and the startup bench measures 19.7 ns at tt, 26.3 ns at
-ss_cold and 14.3 ns at ff_hot (first CI run). bias_gen takes 45 uA more.
+ss_cold and 14.3 ns at ff_hot (CI run of commit 4090731). bias_gen takes 45 uA more.

@@ -2,7 +2,7 @@
 
 The trim bench reads the detector 25 ns after each code step. The prototype, with no comparator on
 the filter, gave 5.4 mV/deg at tt. With the real comparator the figure fell to 3.0 mV/deg at tt and
-1.9 mV/deg at ss_cold (first CI run), because the preamp's input pair of at least 40 um2 per device,
+1.9 mV/deg at ss_cold (CI run of commit 4090731), because the preamp's input pair of at least 40 um2 per device,
 with its Miller gain, puts about 1.4 pF on the 5 kohm and 1 pF filter, and the output was still
 rising at the end of each segment.
 
