@@ -94,6 +94,13 @@ from a clean build.
 | lo_i_p, lo_i_n, lo_q_p, lo_q_n | output | LO into the gates of a Gilbert switching quad; Q lags I by 90 degrees |
 | cal_done | output | high once the trim code is final |
 
+## Kit notes
+
+- The kit's xschemrc and ngspice start-up file read `PDK`, which the Makefile sets to ihp-sg13g2.
+- The kit's sg13_lv subcircuits compute the junction areas and perimeters (as, ad, ps, pd) from
+  w and ng when they are not given, so the schematics leave them out.
+- There is no inductor model in the kit: `tank_coil` is the project's lumped model.
+
 ## Layout of the repository
 
 | Path | Content |
