@@ -1,6 +1,6 @@
 chain: the whole IP calibrating, with the SAR logic co-simulated
 * en rises at 10 ns and the record ends 500 ns later. A 12 fF wire load on
-* i_p gives about 5 degrees of phase error before trim (trim bench, tt).
+* i_p gives 4.5 to 5.0 degrees of phase error before trim at the three corners.
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}

@@ -6,7 +6,8 @@ tried at the same time lowered it further (0.55 V with 150 um), because their dr
 to the LO node.
 
 Fix: 7 mA tails (70 times the nb_buf reference), a 2 x 15 um pair and 25 um PMOS loads. The LO is
-0.76 V at 5.93 GHz and the tune bench measures 0.75 V at the top of band 0 at tt. Each buffer takes
+0.76 V at 5.93 GHz in the prototype, and the tune bench measures 0.742 V at the top of band 0 at tt
+(0.664 V at ss_cold, CI run of commit a5a5600). Each buffer takes
 1.5 mA more than the plan's power budget.
 
 The figures before the fix come from 40 to 50 ns transients of a flat prototype netlist of the
