@@ -75,10 +75,13 @@ let s[2] = maximum(out_i2 * time) - tstep2
 let s[3] = maximum(out_q2 * time) - tstep2
 let settle_ns = 1e9 * maximum(s)
 
-* Print no settling time when a step is missing or the wrong size.
+* Print no settling time when a step is missing or the wrong size. The ladders'
+* steps vary from 0.44 to 1.94 LSB over the codes (the vhi divider's source
+* resistance against the code-dependent ladder current), so an 8-code step may
+* differ from 8 mean LSB by up to 30%.
 let lsb_q = (q32 - q48)/16
-let sane = (lsb gt 3m) and (lsb lt 7m) and (abs(lsb_q/lsb - 1) lt 0.1)
-let sane = sane and (abs((i48 - i40)/(8*lsb) - 1) lt 0.1) and (abs((q40 - q48)/(8*lsb) - 1) lt 0.1)
+let sane = (lsb gt 3m) and (lsb lt 7m) and (abs(lsb_q/lsb - 1) lt 0.3)
+let sane = sane and (abs((i48 - i40)/(8*lsb) - 1) lt 0.3) and (abs((q40 - q48)/(8*lsb) - 1) lt 0.3)
 let sane = sane and (abs(q32 - i32) lt band) and (minimum(s) gt 0)
 if sane
   print settle_ns

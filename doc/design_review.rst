@@ -29,7 +29,8 @@ yet (the calibration model, the logic testbench and flow, the drawn core), each 
    * - R2
      - One-sided trim gives half the range.
      - serious
-     - Second tree on the same string, ``trim_q = tap(64 - code)``.
+     - A second output, ``trim_q = tap(64 - code)``: first a second tree on the same string, now
+       a second R-2R ladder on the complement bits, terminated at vhi.
      - trim_phase_low and trim_phase_high at every corner.
      - now
    * - R3
@@ -52,8 +53,9 @@ yet (the calibration model, the logic testbench and flow, the drawn core), each 
    * - R5
      - DAC tree too slow at ss_cold near mid code.
      - serious
-     - Taps from 0.05 to 0.35 V, NMOS-only trees, settling budgeted in cascade with the filter.
-     - ``make dac-step`` at ss_cold (codes 32 to 48 and 48 to 40 into the varactor load): 15.2 ns
+     - Taps from 0.05 to 0.35 V, NMOS-only switches, settling budgeted in cascade with the filter.
+       The trees gave way to R-2R ladders (5 kohm at every code) for simulation time.
+     - ``make dac-step`` at ss_cold (codes 32 to 48 and 48 to 40 into the varactor load): 17.5 ns
        to a quarter LSB, over the 1 ns budget, listed in ``signoff/pending``; main_corners at
        ss_cold calibrates to 0.18 degree all the same.
      - now (recorded run)

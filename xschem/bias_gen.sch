@@ -79,7 +79,7 @@ C {lab_pin.sym} -20 860 0 0 {name=l38 lab=ngate}
 C {lab_pin.sym} 20 890 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 20 860 0 1 {name=l40 lab=vss}
 T {3.5 uA, near weak inversion} 50 800 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 860 0 0 {name=M2[3:0] l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 860 0 0 {name=M2 l=1u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 830 0 1 {name=l41 lab=pgate}
 C {lab_pin.sym} 880 860 0 0 {name=l42 lab=ngate}
 C {lab_pin.sym} 920 890 0 1 {name=l43 lab=rtop}
@@ -283,7 +283,7 @@ C {lab_pin.sym} 2720 3470 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 2720 3440 0 1 {name=l172 lab=vss}
 T {pulls the output legs on during the kick} 2750 3380 0 0 0.15 0.15 {}
 T {REFERENCE OUTPUTS} -400 3770 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3860 0 0 {name=MLC[19:0] l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3860 0 0 {name=MLC l=0.25u w=0.5u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3830 0 1 {name=l173 lab=vdd}
 C {lab_pin.sym} -20 3860 0 0 {name=l174 lab=qgate}
 C {lab_pin.sym} 20 3890 0 1 {name=l175 lab=nb_core}
@@ -295,7 +295,7 @@ C {lab_pin.sym} 880 3860 0 0 {name=l178 lab=nb_core}
 C {lab_pin.sym} 920 3890 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 920 3860 0 1 {name=l180 lab=vss}
 T {reference copied by the VCO tails} 950 3800 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3860 0 0 {name=MLB[19:0] l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3860 0 0 {name=MLB l=0.25u w=0.5u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 3830 0 1 {name=l181 lab=vdd}
 C {lab_pin.sym} 1780 3860 0 0 {name=l182 lab=qgate}
 C {lab_pin.sym} 1820 3890 0 1 {name=l183 lab=nb_buf}
@@ -307,7 +307,7 @@ C {lab_pin.sym} 2680 3860 0 0 {name=l186 lab=nb_buf}
 C {lab_pin.sym} 2720 3890 0 1 {name=l187 lab=vss}
 C {lab_pin.sym} 2720 3860 0 1 {name=l188 lab=vss}
 T {reference copied by the buffer tails} 2750 3800 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4080 0 0 {name=MLK[9:0] l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4080 0 0 {name=MLK l=0.25u w=0.5u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4050 0 1 {name=l189 lab=vdd}
 C {lab_pin.sym} -20 4080 0 0 {name=l190 lab=qgate}
 C {lab_pin.sym} 20 4110 0 1 {name=l191 lab=vcpl}
@@ -331,7 +331,7 @@ C {lab_pin.sym} 2680 4080 0 0 {name=l202 lab=nmir}
 C {lab_pin.sym} 2720 4110 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 2720 4080 0 1 {name=l204 lab=vss}
 T {NMOS mirror diode, 5 uA} 2750 4020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4300 0 0 {name=MLL[19:0] l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4300 0 0 {name=MLL l=0.25u w=0.5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4270 0 1 {name=l205 lab=pb_load}
 C {lab_pin.sym} -20 4300 0 0 {name=l206 lab=nmir}
 C {lab_pin.sym} 20 4330 0 1 {name=l207 lab=vss}
@@ -343,7 +343,7 @@ C {lab_pin.sym} 880 4300 0 0 {name=l210 lab=pb_load}
 C {lab_pin.sym} 920 4330 0 1 {name=l211 lab=pb_load}
 C {lab_pin.sym} 920 4300 0 1 {name=l212 lab=vdd}
 T {reference copied by the active loads} 950 4240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4300 0 0 {name=MLP[9:0] l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4300 0 0 {name=MLP l=0.25u w=0.5u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 4270 0 1 {name=l213 lab=pb_pre}
 C {lab_pin.sym} 1780 4300 0 0 {name=l214 lab=nmir}
 C {lab_pin.sym} 1820 4330 0 1 {name=l215 lab=vss}
@@ -386,13 +386,13 @@ C {sg13g2_pr/rppd.sym} 900 4940 0 0 {name=RDET w=0.5e-6 l=115u model=rppd body=v
 C {lab_pin.sym} 900 4910 0 1 {name=l237 lab=det_ref}
 C {lab_pin.sym} 900 4970 0 1 {name=l238 lab=vss}
 T {0.3 V at 5 uA} 950 4880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4940 0 0 {name=MDF[1:0] l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4940 0 0 {name=MDF l=0.5u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 4910 0 1 {name=l239 lab=vdd}
 C {lab_pin.sym} 1780 4940 0 0 {name=l240 lab=det_gate}
 C {lab_pin.sym} 1820 4970 0 1 {name=l241 lab=vdet}
 C {lab_pin.sym} 1820 4940 0 1 {name=l242 lab=vss}
 T {follower at the replica density} 1850 4880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 4940 0 0 {name=MDS[1:0] l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 4940 0 0 {name=MDS l=0.25u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 4910 0 1 {name=l243 lab=vdet}
 C {lab_pin.sym} 2680 4940 0 0 {name=l244 lab=nmir}
 C {lab_pin.sym} 2720 4970 0 1 {name=l245 lab=vss}

@@ -12,19 +12,19 @@ C {ipin.sym} -400 -400 0 0 {name=p5 lab=strobe}
 C {opin.sym} -400 -370 0 0 {name=p6 lab=dec}
 C {ipin.sym} -400 -340 0 0 {name=p7 lab=pb_pre}
 T {PREAMPLIFIER} -400 -90 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT[1:0] l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT l=0.5u w=10u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pb_pre}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {copies of the 50 uA reference, 100 uA} 50 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MI1[9:0] l=0.4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {two copies (m=2) of the 50 uA reference, 100 uA} 50 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MI1 l=0.4u w=10u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 880 0 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 920 30 0 1 {name=l7 lab=pre_n}
 C {lab_pin.sym} 920 0 0 1 {name=l8 lab=vdd}
-T {40 um2 in 10 um pieces, wider PMOS fingers have a higher threshold} 950 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MI2[9:0] l=0.4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {40 um2 as ten 10 um units (m=10): wider PMOS fingers have a higher threshold} 950 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MI2 l=0.4u w=10u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 1780 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 1820 30 0 1 {name=l11 lab=pre_p}
@@ -38,13 +38,13 @@ C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=RL2 w=0.5e-6 l=100u model=rppd body=vss s
 C {lab_pin.sym} 0 190 0 1 {name=l15 lab=pre_p}
 C {lab_pin.sym} 0 250 0 1 {name=l16 lab=vss}
 T {matches RL1} 50 160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 220 0 0 {name=MB1[3:0] l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 220 0 0 {name=MB1 l=1u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 190 0 1 {name=l17 lab=pre_n}
 C {lab_pin.sym} 880 220 0 0 {name=l18 lab=bleed}
 C {lab_pin.sym} 920 250 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 920 220 0 1 {name=l20 lab=vss}
-T {bleeds 40 uA, so the load can be larger} 950 160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 220 0 0 {name=MB2[3:0] l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four 10 uA units (m=4) bleed 40 uA, so the load can be larger} 950 160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 220 0 0 {name=MB2 l=1u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 190 0 1 {name=l21 lab=pre_p}
 C {lab_pin.sym} 1780 220 0 0 {name=l22 lab=bleed}
 C {lab_pin.sym} 1820 250 0 1 {name=l23 lab=vss}

@@ -4,7 +4,7 @@ nuthatch-lo is a self-calibrating quadrature LO for a 5 GHz direct-conversion WL
 IHP SG13G2 (sg13_lv devices, one 1.2 V supply). Two complementary cross-coupled LC VCOs are locked
 in quadrature by parallel coupling pairs, and series MOS varactors in the four coupling paths set
 the I/Q phase. At enable a SAR search over a 6-bit trim code moves the I-side and Q-side coupling
-varactors in opposite directions through a resistor-string DAC until a passive quadrature phase
+varactors in opposite directions through a two-ladder R-2R DAC until a passive quadrature phase
 detector on the mixer-gate nodes reads zero, and then raises `cal_done`.
 
 ```
