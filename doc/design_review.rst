@@ -79,8 +79,8 @@ yet (the calibration model, the logic testbench and flow, the drawn core), each 
      - One-LSB limit against an S-shaped phase curve.
      - moderate
      - Range near +-10 degrees at tt, largest step near mid at most 0.4 degree.
-     - trim bench ``step_mid_deg`` (codes 31 to 33) at every corner, at most 0.353 degree, and
-       0.456 in one mismatch sample (listed); the full 64-code sweep.
+     - trim bench ``step_mid_deg`` (codes 31 to 33) at every corner and in the ten mismatch
+       samples, at most 0.283 degree with the R-2R ladders; the full 64-code sweep.
      - now (31 to 33), later (full sweep)
    * - R9
      - An en low pulse between clock edges never reached the SAR.
@@ -115,10 +115,12 @@ yet (the calibration model, the logic testbench and flow, the drawn core), each 
      - moderate
      - bias_gen keeps the analog blocks running through en low pulses shorter than 100 ns, while
        en low resets the SAR at once, so a short pulse repeats only the calibration.
-     - the enable filter was checked by hand runs of bias_gen outside CI (a 90 ns low pulse keeps
-       the bias up, which turns off 141 to 217 ns after en falls); a chain case that calibrates,
-       moves vtune and calibrates again comes later.
-     - later
+     - chain_recal bench at tt, the project's rows recal_phase, recal_lo_amp and
+       recal_phase_moved: calibrated at the top of band 0 (0.16 degree), vtune moved to its
+       bottom (0.89 degree with the old code, the case holds), a 50 ns en low pulse, recalibrated
+       to 0.29 degree with the LO at 0.76 V or more through the pulse. The enable filter's hold
+       time (bias off 141 to 217 ns after en falls) is from hand runs of bias_gen outside CI.
+     - now (tt)
    * - S2
      - en tied high during a slow supply ramp: calibration ends below the minimum supply.
      - serious
