@@ -13,7 +13,7 @@ CELLS    := bias_gen qvco_core lo_buffer phase_detector comparator trim_dac
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all setup netlists sim main test signoff dac-step clean
+.PHONY: all setup netlists sim main test signoff dac-step chain-ramp clean
 
 all: netlists logic
 
@@ -47,6 +47,9 @@ signoff: all
 # RECORDED RUNS
 dac-step: all
 	signoff sim $(CONFIG) dac_step --corner ss_cold
+
+chain-ramp: all
+	signoff sim $(CONFIG) chain_ramp --corner tt --samples 0
 
 clean:
 	rm -rf $(BUILD)

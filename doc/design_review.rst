@@ -107,7 +107,7 @@ yet (the calibration model, the logic testbench and flow, the drawn core), each 
      - CI CPU estimate too low.
      - moderate
      - Short records, faults on the shortest rows, measured time per bench recorded.
-     - ``doc/cpu_time.rst``, from the CI run.
+     - the table of CPU time per bench in ``doc``, from the CI run.
      - now
    * - S1
      - A synthesiser moves vtune after ``cal_done``; the trim was made at another frequency and
@@ -125,10 +125,14 @@ yet (the calibration model, the logic testbench and flow, the drawn core), each 
      - en tied high during a slow supply ramp: calibration ends below the minimum supply.
      - serious
      - ``bias_ok`` also needs the supply above a detector threshold between 1.0 and 1.12 V.
-     - bias bench supply ramp (start-up only); the detector threshold was found by hand runs of
-       bias_gen outside CI (1.04, 1.08 and 1.02 V at tt, ss_cold and ff_hot, on a 10 us ramp); a
-       chain run over the supply ramp comes later.
-     - later
+     - bias bench supply ramp (start-up only); ``make chain-ramp``, a recorded run of the whole
+       chain at tt with en tied high through the 2 us ramp: ``bias_ok`` at 1.05 V, the first
+       strobe at 1.12 V, ``cal_done`` at full supply, 0.34 degree after calibration and the same
+       final code (49) as the chain bench. The detector thresholds at the other corners are from
+       hand runs of bias_gen outside CI (1.04, 1.08 and 1.02 V at tt, ss_cold and ff_hot, on a
+       10 us ramp). The chain run is outside CI for its 54 CPU-minutes and listed in
+       ``signoff/pending``.
+     - recorded run (tt)
    * - S3
      - tune and trim benches without bias_gen judge the binding rows on ideal bias.
      - moderate

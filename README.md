@@ -27,40 +27,54 @@ detector on the mixer-gate nodes reads zero, and then raises `cal_done`.
 ## Results
 
 All figures are from the schematic (every block as transistors, with estimated wire loads) in
-the CI run of commit a5a5600 (`signoff run signoff/nuthatch_lo.toml` on a clean clone). The worst
+the CI run of commit 222e3fa (`signoff run signoff/nuthatch_lo.toml` on a clean clone). The worst
 corner is given; "tt, 10 samples" is the fixed-seed mismatch run. Nothing is drawn or extracted yet.
 The run's verdict is `SIGNOFF OPEN`: every failing item stands in `signoff/pending`, and both planted
 faults (the bias start-up branch removed, the code bus to trim_dac left open) were caught.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| tuning_low, contiguous range, low end | at most 5.15 GHz | 4.904 GHz | ss_cold | schematic |
-| tuning_high, contiguous range, high end | at least 5.85 GHz | 6.266 GHz | ff_hot | schematic |
-| trim_phase_low, smaller of codes 0 and 63 | at most 84 deg | 81.86 deg | ff_hot | schematic |
-| trim_phase_high, larger of codes 0 and 63 | at least 96 deg | 97.76 deg | ff_hot | schematic |
-| startup_time, enable to 90% of the LO | at most 50 ns | 26.2 ns | ss_cold | schematic |
-| bias_startup, enable and supply ramp | at most 50 ns | 9.7 ns | tt | schematic |
-| amp_imbalance, over the trim codes | at most 0.5 dB | 0.418 dB | ss_cold | schematic |
-| amp_imbalance_mismatch | at most 0.5 dB | 0.389 dB | tt, 10 samples | schematic |
-| main_typical, phase error after calibration | at most 1.5 deg | 0.328 deg | tt | schematic |
-| main_corners, phase error after calibration | at most 1.5 deg | 0.328 deg | tt (0.182 ss_cold, 0.265 ff_hot) | schematic |
-| phase_before_trim, with the 12 fF chain skew | reported | 4.56 deg | tt (4.49 ss_cold, 5.00 ff_hot) | schematic |
+| tuning_low, contiguous range, low end | at most 5.15 GHz | 4.901 GHz | ss_cold | schematic |
+| tuning_high, contiguous range, high end | at least 5.85 GHz | 6.260 GHz | ff_hot | schematic |
+| trim_phase_low, smaller of codes 0 and 63 | at most 84 deg | 81.88 deg | ff_hot | schematic |
+| trim_phase_high, larger of codes 0 and 63 | at least 96 deg | 97.37 deg | ff_hot | schematic |
+| startup_time, enable to 90% of the LO | at most 50 ns | 26.3 ns | ss_cold | schematic |
+| bias_startup, enable and supply ramp | at most 50 ns | 9.8 ns | tt | schematic |
+| amp_imbalance, over the trim codes | at most 0.5 dB | 0.421 dB | ss_cold | schematic |
+| amp_imbalance_mismatch | at most 0.5 dB | 0.350 dB | tt, 10 samples | schematic |
+| main_typical, phase error after calibration | at most 1.5 deg | 0.333 deg | tt | schematic |
+| main_corners, phase error after calibration | at most 1.5 deg | 0.333 deg | tt (0.225 ss_cold, 0.078 ff_hot) | schematic |
+| phase_before_trim, with the 12 fF chain skew | reported | 4.47 deg | tt (4.42 ss_cold, 4.93 ff_hot) | schematic |
 | cal_done_time, enable to cal_done | at most 500 ns | 345.2 ns | every corner | schematic |
-| power, calibration running | at most 30 mW | 21.57 mW | tt | schematic |
+| power, calibration running | at most 30 mW | 22.72 mW | tt | schematic |
 | residual_phase, residual_phase_mismatch, model_agreement | | not built (calmodel) | | pending |
 | logic rows (sar_bench, sar_flow) | | not built | | pending |
+
+The project's own rows, in the same run:
+
+| Row | Limit | Result | Corner |
+|---|---|---|---|
+| recal_phase, after vtune moved across band 0 and a 50 ns en low pulse | at most 1.5 deg | 0.289 deg | tt |
+| recal_lo_amp, LO through the en pulse | at least 0.5 V | 0.764 V | tt |
+| recal_phase_moved, old code after the vtune move | reported | 0.889 deg (0.156 before the move) | tt |
+| comparator_resolves, 1 mV of either sign | at least 1 | 1 | every corner |
+| comparator_delay, strobe to decision | at most 10 ns | 0.67 ns | ss_cold |
 
 Other figures of the same run:
 
 | Figure | Result | Corner |
 |---|---|---|
-| tuning range at tt | 4.89 to 6.29 GHz | tt |
+| tuning range at tt | 4.89 to 6.28 GHz | tt |
 | LO amplitude at the mixer gates, top of band 0 | 0.664 V peak differential | ss_cold |
-| phase error at code 32 before trim, no skew | 0.005 deg (tt), up to 2.25 deg | tt, 10 samples |
-| detector output per degree, 25 ns after a code step | 2.17 mV/deg (3.46 at tt) | ss_cold |
-| largest phase step, codes 31 to 33 | 0.353 deg (0.456 in one sample) | ff_hot |
+| phase error at code 32 before trim, no skew | 0.024 deg (tt), up to 1.28 deg | tt, 10 samples |
+| detector output per degree, 25 ns after a code step | 2.11 mV/deg (3.39 at tt) | ss_cold |
+| largest phase step, codes 31 to 33 | 0.243 deg (0.283 in one sample) | ff_hot |
 | bias_gen supply current | 517 uA | ss_cold |
 
+Recorded runs outside CI, on the same circuit (`signoff sim`): `make dac-step` gives 17.5 ns from a
+code step to a quarter LSB at ss_cold (pending, against a 1 ns budget); `make chain-ramp`, the whole
+chain with en tied high through a 2 us supply ramp at tt, raises `bias_ok` at 1.05 V and ends
+0.343 degree from quadrature with `cal_done` at full supply.
 
 ## Sign-off
 
@@ -79,7 +93,8 @@ make check    # unit tests, the logic's reset test, and `signoff run` on every c
 ```
 
 `make sim BENCH=trim CORNER=ss_cold` runs one bench at one corner, `make dac-step` the DAC step
-at ss_cold. `.ci/run` installs the packages it needs (see `requirements.txt`) and runs `make check`
+at ss_cold and `make chain-ramp` the whole chain through a 2 us supply ramp at tt (recorded runs,
+outside CI for their time). `.ci/run` installs the packages it needs (see `requirements.txt`) and runs `make check`
 from a clean build.
 
 ## Ports

@@ -29,3 +29,7 @@ output resistance is 5 kohm at every code, and `make dac-step` at ss_cold measur
 quarter LSB (15.2 ns with the trees), still dominated by the 10 kohm centre-node feeds.
 A buffered reference would remove the end-code steps and most of the divider current; it is not
 built.
+
+Result: in the CI run of commit 222e3fa each chain took 18 to 20 minutes instead of about 50, and
+the whole CI run 62 minutes instead of about 2 hours, with every row of the chain met as before
+(0.33 degree after calibration at tt).
