@@ -61,8 +61,8 @@ close to the CPU time of each run.
      - 6 s
 
 Outside CI: ``make dac-step`` (60 ns at ss_cold) takes about 8 s, and ``make chain-ramp`` (2.35 us
-of the whole chain through the supply ramp at tt) took 54 CPU-minutes in a ``signoff sim`` run of
-the same circuit, with CI running beside it. Put into CI, it would lengthen the row phase by
+of the whole chain through the supply ramp at tt) took 54 CPU-minutes in a ``signoff sim`` run at tt
+on the files of commit 4d1c37f, with CI running beside it. Put into CI, it would lengthen the row phase by
 about 20 minutes.
 
 The whole CI run of commit 222e3fa took 62 minutes (3694 s) and about 198 CPU-minutes of

@@ -6,7 +6,8 @@ S1 to S3. This table keeps, for each finding, the failing case, its severity, th
 reason for none, and the test or run that would fail if the fault came back. "Now" marks a
 finding whose test runs in CI today; "later" one whose test comes with a part that is not built
 yet (the calibration model, the logic testbench and flow, the drawn core), each of which stands in
-``signoff/pending``.
+``signoff/pending``. Figures are from the CI run of commit 222e3fa (``signoff run
+signoff/nuthatch_lo.toml``) unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +24,7 @@ yet (the calibration model, the logic testbench and flow, the drawn core), each 
        decision sees the phase.
      - serious
      - Fed LO through cap_cmim, channels and filter at 0.3 V (``vdet``), PMOS-input preamp.
-     - trim bench prints ``detector_gain_mv_deg`` at every corner (2.2 to 3.9 mV/deg 25 ns after
+     - trim bench prints ``detector_gain_mv_deg`` at every corner (2.1 to 3.9 mV/deg 25 ns after
        a code step, under the 5 mV/deg target, listed in ``signoff/pending``); main_corners.
      - now
    * - R2
@@ -55,9 +56,9 @@ yet (the calibration model, the logic testbench and flow, the drawn core), each 
      - serious
      - Taps from 0.05 to 0.35 V, NMOS-only switches, settling budgeted in cascade with the filter.
        The trees gave way to R-2R ladders (5 kohm at every code) for simulation time.
-     - ``make dac-step`` at ss_cold (codes 32 to 48 and 48 to 40 into the varactor load): 17.5 ns
-       to a quarter LSB, over the 1 ns budget, listed in ``signoff/pending``; main_corners at
-       ss_cold calibrates to 0.18 degree all the same.
+     - ``make dac-step`` at ss_cold on commit 4d1c37f (codes 32 to 48 and 48 to 40 into the
+       varactor load): 17.5 ns to a quarter LSB, over the 1 ns budget, listed in
+       ``signoff/pending``; main_corners at ss_cold calibrates to 0.225 degree all the same.
      - now (recorded run)
    * - R6
      - Calibration runs on a rising supply before the QVCO can oscillate.
@@ -65,8 +66,8 @@ yet (the calibration model, the logic testbench and flow, the drawn core), each 
      - ``bias_ok`` needs the reference current and a supply in range; the SAR reset is asserted
        by en low or ``bias_ok`` low and released through two flops.
      - Icarus reset test (en high from time zero, ``bias_ok`` late); bias bench supply ramp;
-       chain with a supply ramp.
-     - now (reset test, bias ramp), later (chain ramp)
+       ``make chain-ramp``, the chain through a supply ramp (see S2).
+     - now (reset test, bias ramp), recorded run at tt (chain ramp)
    * - R7
      - A block that never starts passes both start-up rows.
      - serious
@@ -116,7 +117,7 @@ yet (the calibration model, the logic testbench and flow, the drawn core), each 
      - bias_gen keeps the analog blocks running through en low pulses shorter than 100 ns, while
        en low resets the SAR at once, so a short pulse repeats only the calibration.
      - chain_recal bench at tt, the project's rows recal_phase, recal_lo_amp and
-       recal_phase_moved: calibrated at the top of band 0 (0.16 degree), vtune moved to its
+       recal_phase_moved, in the CI run of commit 222e3fa: calibrated at the top of band 0 (0.16 degree), vtune moved to its
        bottom (0.89 degree with the old code, the case holds), a 50 ns en low pulse, recalibrated
        to 0.29 degree with the LO at 0.76 V or more through the pulse. The enable filter's hold
        time (bias off 141 to 217 ns after en falls) is from hand runs of bias_gen outside CI.
@@ -125,8 +126,8 @@ yet (the calibration model, the logic testbench and flow, the drawn core), each 
      - en tied high during a slow supply ramp: calibration ends below the minimum supply.
      - serious
      - ``bias_ok`` also needs the supply above a detector threshold between 1.0 and 1.12 V.
-     - bias bench supply ramp (start-up only); ``make chain-ramp``, a recorded run of the whole
-       chain at tt with en tied high through the 2 us ramp: ``bias_ok`` at 1.05 V, the first
+     - bias bench supply ramp (start-up only); ``make chain-ramp`` (``signoff sim`` at tt on the
+       files of commit 4d1c37f), a recorded run of the whole chain with en tied high through the 2 us ramp: ``bias_ok`` at 1.05 V, the first
        strobe at 1.12 V, ``cal_done`` at full supply, 0.34 degree after calibration and the same
        final code (49) as the chain bench. The detector thresholds at the other corners are from
        hand runs of bias_gen outside CI (1.04, 1.08 and 1.02 V at tt, ss_cold and ff_hot, on a

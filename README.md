@@ -71,8 +71,8 @@ Other figures of the same run:
 | largest phase step, codes 31 to 33 | 0.243 deg (0.283 in one sample) | ff_hot |
 | bias_gen supply current | 517 uA | ss_cold |
 
-Recorded runs outside CI, on the same circuit (`signoff sim`): `make dac-step` gives 17.5 ns from a
-code step to a quarter LSB at ss_cold (pending, against a 1 ns budget); `make chain-ramp`, the whole
+Recorded runs outside CI (`signoff sim` on commit 4d1c37f, the same circuit): `make dac-step` gives
+17.5 ns from a code step to a quarter LSB at ss_cold (pending, against a 1 ns budget); `make chain-ramp`, the whole
 chain with en tied high through a 2 us supply ramp at tt, raises `bias_ok` at 1.05 V and ends
 0.343 degree from quadrature with `cal_done` at full supply.
 

@@ -4,7 +4,8 @@ The first trim_dac was the planned 65-tap rppd string with two NMOS-only binary 
 devices, as many as the two VCO cores, buffers and detector together. Every one of them is a PSP
 model evaluated at each 4 ps step of every bench that holds the DAC (startup, tune, trim, chain).
 The chain took about 50 minutes a corner, and the CI run of the whole configuration did not finish
-within its two hours. A 40 ns profile of the chain at tt (`rusage all`) spent 91 of its 107
+within its two hours. A 40 ns profile of the chain at tt (`rusage all`, a hand run on the circuit
+of commit ca15c2c, deck not kept) spent 91 of its 107
 seconds loading device models, with about 700 MOS devices in the deck. A larger time step is no
 way out: with a 10 or 20 ps maximum step the run took as long (more rejected steps) and the I/Q
 phase moved by 0.25 degree.
@@ -15,18 +16,19 @@ complement bits, terminated at vhi. So trim_i = tap(code) and trim_q = tap(64 - 
 both 0.2 V at code 32, the switches keep the overdrive of design review R5, and the DAC has 36 MOS
 devices. In the same change the mirror arrays of bias_gen became kit devices with m = N (the kit
 scales the threshold and mobility mismatch by 1/sqrt(m*W*L), so the statistics are those of N
-repeated units); that took bias_gen from 155 to 65 MOS devices. The 40 ns chain profile with the
-bias change alone took 96 s instead of 111 s. The comparator's preamp arrays (input pairs, tail,
-bleeders) went the same way, from 30 to 5 MOS devices; its design check deck (a hand run at tt,
-outside CI) still resolves +-0.5 mV with 0.44 ns from strobe to decision. The chain deck now holds
+repeated units); that took bias_gen from 155 to 65 MOS devices. The same 40 ns profile with the
+bias change alone (a hand run before commit e584130) took 96 s instead of 111 s. The
+comparator's preamp arrays (input pairs, tail, bleeders) went the same way, from 30 to 5 MOS
+devices; its check deck still resolves a 1 mV input of either sign, with 0.44 ns from strobe to
+decision at tt and 0.67 ns at ss_cold (comparator_check in the CI run of commit 222e3fa). The chain deck now holds
 about 320 MOS devices instead of about 660.
 
 What it costs: the ladders draw a code-dependent current from the reference divider (1 mA, vhi
 has a 0.25 kohm source), so the differential steps range from 0.44 to 1.94 mean LSB over the
 codes, with the largest steps near codes 0 and 63 and 0.85 to 1.02 LSB between codes 28 and 35
-(a DC sweep of trim_dac at tt, outside CI). The code stays monotonic. The divider adds 1.2 mW. The
+(a DC sweep of trim_dac at tt by hand on the circuit of commit e584130, deck not kept). The code stays monotonic. The divider adds 1.2 mW. The
 output resistance is 5 kohm at every code, and `make dac-step` at ss_cold measures 17.5 ns to a
-quarter LSB (15.2 ns with the trees), still dominated by the 10 kohm centre-node feeds.
+quarter LSB on commit 4d1c37f (15.2 ns with the trees, on the circuit of commit ca15c2c), still dominated by the 10 kohm centre-node feeds.
 A buffered reference would remove the end-code steps and most of the divider current; it is not
 built.
 
