@@ -13,9 +13,9 @@ CELLS    := bias_gen qvco_core lo_buffer phase_detector comparator trim_dac
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all setup netlists sim main test signoff dac-step chain-ramp clean
+.PHONY: all setup netlists sim main test signoff dac-step trim-sweep chain-ramp crossings clean
 
-all: netlists logic
+all: netlists logic layout
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -30,6 +30,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
 include mk/logic.mk
+include mk/layout.mk
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
@@ -45,18 +46,55 @@ signoff: all
 	signoff run $(CONFIG)
 
 # RECORDED RUNS
+# Outside CI for their time; each runs its corners side by side, one thread a
+# run, and fails when any run fails. Logs go to $(BUILD)/recorded.
+CORNERS   := tt ss_cold ss_hot ff_hot
+CROSSINGS := ff_hot_low ss_cold_bcs ss_hot_bcs ff_hot_wcs
+CROSSING_BENCHES := bias comparator_check dac_step startup tune trim
+RECORDED  := $(BUILD)/recorded
+
+define side_by_side
+@mkdir -p $(RECORDED); status=0; pids=""; \
+for item in $(2); do \
+  ( $(1) ) > $(RECORDED)/$(3)_$$item.log 2>&1 & pids="$$pids $$!"; \
+done; \
+for pid in $$pids; do wait $$pid || status=1; done; \
+for item in $(2); do echo "== $(3) $$item"; tail -n 4 $(RECORDED)/$(3)_$$item.log; done; \
+exit $$status
+endef
+
 dac-step: all
-	signoff sim $(CONFIG) dac_step --corner ss_cold
+	signoff sim $(CONFIG) dac_step --corner ss_cold --samples 0
+
+trim-sweep: all
+	$(call side_by_side,signoff sim $(CONFIG) trim_sweep --corner $$item --samples 0 \
+	  --out $(RECORDED)/trim_sweep_$$item,$(CORNERS),trim_sweep)
 
 chain-ramp: all
-	signoff sim $(CONFIG) chain_ramp --corner tt --samples 0
+	$(call side_by_side,signoff sim $(CONFIG) chain_ramp --corner $$item --samples 0 \
+	  --out $(RECORDED)/chain_ramp_$$item,$(CORNERS),chain_ramp)
+
+crossings: all
+	$(call side_by_side,for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench --corner $$item --samples 0 \
+	  --out $(RECORDED)/crossings_$$item/$$bench || exit 1; done,$(CROSSINGS),crossings)
 
 clean:
 	rm -rf $(BUILD)
 
-# README test command: unit tests, the logic's reset test, then every configuration.
+# README test command: unit tests, the logic's reset test, then every
+# configuration, side by side, each exit code checked.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: check
 check: setup test
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > $(BUILD)/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "== signoff run $$config"; cat $(BUILD)/signoff_$$name.log; \
+	done; \
+	exit $$status

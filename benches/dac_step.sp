@@ -1,94 +1,55 @@
-trim_dac code steps 32 to 48 and 48 to 40 into the varactor load
+dac_step: trim_dac code steps 32 to 48 and 48 to 40 into the oscillating core
+* The core starts at code 32 in band 3; the code moves to 48 at 60 ns and to
+* 40 at 90 ns. The DAC outputs are recorded.
 
-.param tstep1=20n tstep2=40n tend=60n
-.csparam tstep1={tstep1} tstep2={tstep2} tend={tend}
+* SUPPLY AND CONTROLS
+vdd vdd 0 {vdd}
+ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd})
+ren en_drive en 1k
+vtp vtp_drive 0 0.7
+rtp vtp_drive vtune_p 1k
+vtn vtn_drive 0 0.5
+rtn vtn_drive vtune_n 1k
+vband band_drive 0 {vdd}
+xband0 band0 band_drive vdd 0 sg13g2_buf_1
+xband1 band1 band_drive vdd 0 sg13g2_buf_1
 
-* CODE 32, 48 FROM 20 NS, 40 FROM 40 NS
-.subckt codebit x vdd vss t0=1 t1=1 t2=1
-vsrc a_src 0 pwl(0 {t0*vdd} {tstep1} {t0*vdd} {tstep1+100p} {t1*vdd} {tstep2} {t1*vdd} {tstep2+100p} {t2*vdd})
-rsrc a_src a 100
-xbuf x a vdd vss sg13g2_buf_1
-.ends
-xc5 code5 vdd 0 codebit t0=1 t1=1 t2=1
-xc4 code4 vdd 0 codebit t0=0 t1=1 t2=0
-xc3 code3 vdd 0 codebit t0=0 t1=0 t2=1
-xc2 code2 vdd 0 codebit t0=0 t1=0 t2=0
-xc1 code1 vdd 0 codebit t0=0 t1=0 t2=0
-xc0 code0 vdd 0 codebit t0=0 t1=0 t2=0
+* TRIM CODE 32, 48, 40
+vseg6 seg6_n 0 pwl(0 {vdd} 60n {vdd} 60.1n 0 90n 0 90.1n {vdd})
+vseg5 seg5_n 0 pwl(0 {vdd} 90n {vdd} 90.1n 0)
+vseg4 seg4_n 0 pwl(0 0 60n 0 60.1n {vdd})
+xseg6 seg6 seg6_n vdd 0 sg13g2_inv_4
+xseg5 seg5 seg5_n vdd 0 sg13g2_inv_4
+xseg4 seg4 seg4_n vdd 0 sg13g2_inv_4
 
-vsup vdd 0 {vdd}
-xdac vdd 0 code5 code4 code3 code2 code1 code0 trim_i trim_q trim_dac
+* IP BLOCKS
+* fine0 stays selected throughout, tied high; the unused selects are tied low.
+xbias vdd 0 en bias_ok nb_core nb_buf pb_load pb_pre vcpl vbuf vdet bias_gen
+xdac vdd 0 0 seg6 seg5 seg4 0 0 0 0 0 0 0 0 0 0 0 vdd trim_i trim_q trim_dac
+xcore vdd 0 i_p i_n q_p q_n vtune_p vtune_n band0 band1 trim_i trim_q nb_core vcpl qvco_core
+xwires 0 i_p i_n q_p q_n trim_i trim_q qvco_core_wires
+xcoil_i i_p i_n 0 tank_coil
+xcoil_q q_p q_n 0 tank_coil
+xbuf_i vdd 0 i_p i_n lo_i_p lo_i_n nb_buf pb_load vbuf lo_buffer
+xbuf_q vdd 0 q_p q_n lo_q_p lo_q_n nb_buf pb_load vbuf lo_buffer
 
-* VARACTOR LOAD
-* Each trim output feeds two centre nodes in qvco_core, each through a 10 kohm
-* rppd into eight 7.5/0.5 um varactor channels, plus 10 fF of wiring. The
-* varactor gates are held at the 0.6 V tank and coupling-gate level here, so
-* the load is that of a core that is not oscillating.
-vgate vg 0 0.6
-.subckt branch in vg vss
-xr in node vss rppd w=0.5u l=20u m=1 b=0
-xv0 node vg node vss sg13_lv_nmos w=7.5u l=0.5u
-xv1 node vg node vss sg13_lv_nmos w=7.5u l=0.5u
-xv2 node vg node vss sg13_lv_nmos w=7.5u l=0.5u
-xv3 node vg node vss sg13_lv_nmos w=7.5u l=0.5u
-xv4 node vg node vss sg13_lv_nmos w=7.5u l=0.5u
-xv5 node vg node vss sg13_lv_nmos w=7.5u l=0.5u
-xv6 node vg node vss sg13_lv_nmos w=7.5u l=0.5u
-xv7 node vg node vss sg13_lv_nmos w=7.5u l=0.5u
-.ends
-xi0 trim_i vg 0 branch
-xi1 trim_i vg 0 branch
-xq0 trim_q vg 0 branch
-xq1 trim_q vg 0 branch
-xwi trim_i 0 cparasitic c=10f
-xwq trim_q 0 cparasitic c=10f
+* TANK NOISE, as in the trim bench
+inoise_i i_p i_n dc 0 trrandom(2 100p 0 0.41u 0)
+inoise_q q_p q_n dc 0 trrandom(2 100p 0 0.41u 0)
 
-.options method=gear reltol=1e-4
+.include $ROOT/spice/tank_coil.spice
+.include $ROOT/spice/qvco_core_wires.spice
+.options method=gear reltol=1e-3
+
 .control
-set num_threads=1
-save v(trim_i) v(trim_q)
-tran 10p $&tend 0 50p
-
-* FINAL VALUES
-meas tran i32 find v(trim_i) at=19.9n
-meas tran i48 find v(trim_i) at=39.9n
-meas tran i40 find v(trim_i) at=59.9n
-meas tran q32 find v(trim_q) at=19.9n
-meas tran q48 find v(trim_q) at=39.9n
-meas tran q40 find v(trim_q) at=59.9n
-let lsb = (i48 - i32)/16
-let band = lsb/4
-
-* SETTLING, LAST EXIT FROM A QUARTER-LSB BAND
-let ti = v(trim_i)
-let tq = v(trim_q)
-let win1 = (time ge tstep1) * (time lt 39.9n)
-let win2 = (time ge tstep2) * (time lt 59.9n)
-let out_i1 = win1 * (abs(ti - i48) gt band)
-let out_q1 = win1 * (abs(tq - q48) gt band)
-let out_i2 = win2 * (abs(ti - i40) gt band)
-let out_q2 = win2 * (abs(tq - q40) gt band)
-let s = vector(4)
-let s[0] = maximum(out_i1 * time) - tstep1
-let s[1] = maximum(out_q1 * time) - tstep1
-let s[2] = maximum(out_i2 * time) - tstep2
-let s[3] = maximum(out_q2 * time) - tstep2
-let settle_ns = 1e9 * maximum(s)
-
-* Print no settling time when a step is missing or the wrong size. The ladders'
-* steps vary from 0.44 to 1.94 LSB over the codes (the vhi divider's source
-* resistance against the code-dependent ladder current), so an 8-code step may
-* differ from 8 mean LSB by up to 30%.
-let lsb_q = (q32 - q48)/16
-let sane = (lsb gt 3m) and (lsb lt 7m) and (abs(lsb_q/lsb - 1) lt 0.3)
-let sane = sane and (abs((i48 - i40)/(8*lsb) - 1) lt 0.3) and (abs((q40 - q48)/(8*lsb) - 1) lt 0.3)
-let sane = sane and (abs(q32 - i32) lt band) and (minimum(s) gt 0)
-if sane
-  print settle_ns
-end
-let lsb_mv = 1e3 * lsb
-print lsb_mv
-let tap_mid_v = i32
-print tap_mid_v
+save v(trim_i) v(trim_q) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n)
+tran 5p 120n 0 5p
+let lo_i = v(lo_i_p)-v(lo_i_n)
+let lo_q = v(lo_q_p)-v(lo_q_n)
+let trim_i = v(trim_i)
+let trim_q = v(trim_q)
+set wr_singlescale
+set wr_vecnames
+wrdata dac_step.txt lo_i lo_q trim_i trim_q
 .endc
 .end

@@ -1,8 +1,8 @@
 """Post of the chain_ramp bench: calibration with en tied high through a slow supply ramp."""
 import numpy as np
 
-from post_common import MeasurementError, check_record, fail, figure, load
-from measurement import crossings, iq_phase_deg
+from post_common import MeasurementError, check_band, check_record, fail, figure, load
+from measurement import crossings, frequency, iq_phase_deg
 
 T_RAMP = 2e-6  # the supply reaches its final value
 AFTER_DONE = 20e-9  # from cal_done to the start of the final window
@@ -22,6 +22,7 @@ try:
     t_done = done_rises[0]
     if t[-1] - t_done < AFTER_DONE + 20e-9:
         raise MeasurementError("record ends too soon after cal_done")
+    check_band("after calibration", frequency(t, lo_i, t_done + AFTER_DONE, t[-1]))
     phase_after = iq_phase_deg(t, lo_i, lo_q, t_done + AFTER_DONE, t[-1])
     final_code = int(round(float(np.mean(record["code"][t > t_done]))))
 except MeasurementError as error:

@@ -9,6 +9,7 @@ from measurement import MeasurementError, read_wrdata, sine_fit  # noqa: E402
 
 LO_FLOOR = 0.5  # V peak differential at the end of a record
 RECORD_AFTER_ENABLE = 100e-9
+BAND = (5.15e9, 5.825e9)  # U-NII, where the LO is judged
 
 
 def load(name):
@@ -38,6 +39,14 @@ def check_record(t, t_enable, vectors):
         if amplitude < LO_FLOOR:
             raise MeasurementError(
                 f"{name} is {amplitude:.3f} V peak differential at the end, under {LO_FLOOR} V")
+
+
+def check_band(name, f):
+    """Phase, amplitude and calibration mean nothing outside the band the LO serves."""
+    print(f"{name}: {f / 1e9:.4f} GHz")
+    if not BAND[0] <= f <= BAND[1]:
+        raise MeasurementError(
+            f"{name} runs at {f / 1e9:.4f} GHz, outside {BAND[0] / 1e9} to {BAND[1] / 1e9} GHz")
 
 
 def figure(name, value):

@@ -1,23 +1,27 @@
 import numpy as np
 
-from post_common import MeasurementError, check_record, fail, figure, load, window
-from measurement import imbalance_db, iq_phase_deg, sine_fit, worst
+from post_common import MeasurementError, check_band, check_record, fail, figure, load, window
+from measurement import frequency, imbalance_db, iq_phase_deg, sine_fit, worst
 
 T_ENABLE = 10.05e-9
 PHASE_WINDOW = 6e-9
 DETECTOR_WINDOW = 2e-9
 
 # code, end of its segment (s)
-SEGMENTS = [(32, 60e-9), (31, 85e-9), (33, 110e-9), (16, 135e-9), (48, 160e-9), (0, 185e-9),
-            (63, 210e-9)]
+SEGMENTS = [(32, 50e-9), (48, 95e-9), (31, 115e-9), (33, 135e-9), (16, 155e-9), (0, 175e-9),
+            (63, 195e-9)]
+T_MOVE = 50e-9  # 32 to 48
+T_STROBE = T_MOVE + 30e-9
+STROBE_WINDOW = 1e-9  # about five LO periods, to average the detector ripple
 
 try:
     record = load("trim.txt")
     t, lo_i, lo_q, det = record["time"], record["lo_i"], record["lo_q"], record["det"]
     check_record(t, T_ENABLE, {"lo_i": lo_i, "lo_q": lo_q})
-    phase, imbalance, amplitude, detector = {}, [], [], {}
+    phase, imbalance, amplitude, detector, freq = {}, [], [], {}, {}
     for code, t_stop in SEGMENTS:
         t_start, t_stop = window(t, t_stop, PHASE_WINDOW)
+        freq[code] = frequency(t, lo_i, t_start, t_stop)
         phase[code] = iq_phase_deg(t, lo_i, lo_q, t_start, t_stop)
         a_i = sine_fit(t, lo_i, t_start, t_stop).amplitude
         a_q = sine_fit(t, lo_q, t_start, t_stop).amplitude
@@ -25,11 +29,16 @@ try:
         amplitude.append(min(a_i, a_q))
         inside = (t >= t_stop - DETECTOR_WINDOW) & (t <= t_stop)
         detector[code] = float(np.mean(det[inside]))
+    at_strobe = (t >= T_STROBE - STROBE_WINDOW / 2) & (t <= T_STROBE + STROBE_WINDOW / 2)
+    detector_strobe = float(np.mean(det[at_strobe]))
+    check_band("lowest segment", min(freq.values()))
+    check_band("highest segment", max(freq.values()))
 except MeasurementError as error:
     fail(str(error))
 
 for code, _ in sorted(SEGMENTS):
-    print(f"code {code}: {phase[code]:.3f} deg, detector {1e3 * detector[code]:.2f} mV")
+    print(f"code {code}: {phase[code]:.3f} deg, detector {1e3 * detector[code]:.2f} mV, "
+          f"{freq[code] / 1e9:.4f} GHz")
 
 if not all(45 < p < 135 for p in phase.values()):
     fail("Q does not lag I at every code")
@@ -41,12 +50,22 @@ if span == 0:
     fail("the code does not move the phase")
 gain = (detector[0] - detector[63]) / span
 
+# The strobe of the SAR's second decision comes 30 ns after a 16-code move;
+# its error is given in codes of the move's own mean detector step.
+per_code = (detector[48] - detector[32]) / 16
+if per_code == 0:
+    fail("the detector does not follow the code")
+settle_codes = abs(detector_strobe - detector[48]) / abs(per_code)
+
 figure("phase_low_deg", min(phase[0], phase[63]))
 figure("phase_high_deg", max(phase[0], phase[63]))
 figure("phase_error_mid_deg", phase[32] - 90)
 figure("amp_imbalance_db", worst(imbalance))
 figure("lo_amp_v", min(amplitude))
+figure("freq_low_ghz", min(freq.values()) / 1e9)
+figure("freq_high_ghz", max(freq.values()) / 1e9)
 figure("detector_gain_mv_deg", 1e3 * gain)
+figure("settle_codes", settle_codes)
 # steps 31 to 32 and 32 to 33, where the phase curve is steepest
 figure("step_mid_deg", max(abs(phase[32] - phase[31]), abs(phase[33] - phase[32])))
 figure("monotonic", 1 if monotonic else 0)

@@ -1,32 +1,27 @@
 startup: enable to 90% of the LO amplitude, from a seeded tank noise current
+* Band 3 with vtune_p - vtune_n = +0.2 V, near 5.25 GHz, where the tank loss is highest.
 .param noise_sigma=1u
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
 ven en_drive 0 dc {vdd} pwl(0 0 10n 0 10.1n {vdd})
 ren en_drive en 1k
-vtp vtp_drive 0 0.6
+vtp vtp_drive 0 0.7
 rtp vtp_drive vtune_p 1k
-vtn vtn_drive 0 0.6
+vtn vtn_drive 0 0.5
 rtn vtn_drive vtune_n 1k
-vband band_drive 0 0
+vband band_drive 0 {vdd}
 xband0 band0 band_drive vdd 0 sg13g2_buf_1
 xband1 band1 band_drive vdd 0 sg13g2_buf_1
 
 * TRIM CODE 32
-vone one_drive 0 {vdd}
-vzero zero_drive 0 0
-xc5 code5 one_drive vdd 0 sg13g2_buf_1
-xc4 code4 zero_drive vdd 0 sg13g2_buf_1
-xc3 code3 zero_drive vdd 0 sg13g2_buf_1
-xc2 code2 zero_drive vdd 0 sg13g2_buf_1
-xc1 code1 zero_drive vdd 0 sg13g2_buf_1
-xc0 code0 zero_drive vdd 0 sg13g2_buf_1
+* A static code: seg4 and fine0 tied high, the other selects tied low.
 
 * IP BLOCKS
 xbias vdd 0 en bias_ok nb_core nb_buf pb_load pb_pre vcpl vbuf vdet bias_gen
-xdac vdd 0 code5 code4 code3 code2 code1 code0 trim_i trim_q trim_dac
+xdac vdd 0 0 0 0 vdd 0 0 0 0 0 0 0 0 0 0 0 vdd trim_i trim_q trim_dac
 xcore vdd 0 i_p i_n q_p q_n vtune_p vtune_n band0 band1 trim_i trim_q nb_core vcpl qvco_core
+xwires 0 i_p i_n q_p q_n trim_i trim_q qvco_core_wires
 xcoil_i i_p i_n 0 tank_coil
 xcoil_q q_p q_n 0 tank_coil
 xbuf_i vdd 0 i_p i_n lo_i_p lo_i_n nb_buf pb_load vbuf lo_buffer
@@ -44,8 +39,8 @@ inoise_i i_p i_n dc 0 ac 1 trrandom(2 10p 0 {noise_sigma} 0)
 inoise_q q_p q_n dc 0 trrandom(2 10p 0 {noise_sigma} 0)
 
 .include $ROOT/spice/tank_coil.spice
+.include $ROOT/spice/qvco_core_wires.spice
 .include $ROOT/benches/mixer_quad.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .options method=gear reltol=1e-3
 
 .control

@@ -1,37 +1,48 @@
-trim: phase, amplitude and detector output against the trim code
-* Codes held in turn (ns): 32 from 0, 31 from 60, 33 from 85, 16 from 110,
-* 48 from 135, 0 from 160, 63 from 185 to 210.
+trim: phase, amplitude and detector against the trim code, at the bottom of the band
+* Band 3 with vtune_p - vtune_n = +0.2 V, near 5.25 GHz at every corner.
+* Codes held in turn (ns): 32 from 0, 48 from 50, 31 from 95, 33 from 115,
+* 16 from 135, 0 from 155, 63 from 175 to 195. The move from 32 to 48 is the
+* SAR's first 16-code step; the detector is read at its strobe, 30 ns later.
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
 ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd})
 ren en_drive en 1k
-vtp vtp_drive 0 0.6
+vtp vtp_drive 0 0.7
 rtp vtp_drive vtune_p 1k
-vtn vtn_drive 0 0.6
+vtn vtn_drive 0 0.5
 rtn vtn_drive vtune_n 1k
-vband band_drive 0 0
+vband band_drive 0 {vdd}
 xband0 band0 band_drive vdd 0 sg13g2_buf_1
 xband1 band1 band_drive vdd 0 sg13g2_buf_1
 
 * TRIM CODE SEQUENCE
-vcode5 code5_drive 0 pwl(0 {vdd} 60n {vdd} 60.1n 0 85n 0 85.1n {vdd} 110n {vdd} 110.1n 0 135n 0 135.1n {vdd} 160n {vdd} 160.1n 0 185n 0 185.1n {vdd})
-vcode4 code4_drive 0 pwl(0 0 60n 0 60.1n {vdd} 85n {vdd} 85.1n 0 110n 0 110.1n {vdd} 160n {vdd} 160.1n 0 185n 0 185.1n {vdd})
-vcode3 code3_drive 0 pwl(0 0 60n 0 60.1n {vdd} 85n {vdd} 85.1n 0 185n 0 185.1n {vdd})
-vcode2 code2_drive 0 pwl(0 0 60n 0 60.1n {vdd} 85n {vdd} 85.1n 0 185n 0 185.1n {vdd})
-vcode1 code1_drive 0 pwl(0 0 60n 0 60.1n {vdd} 85n {vdd} 85.1n 0 185n 0 185.1n {vdd})
-vcode0 code0_drive 0 pwl(0 0 60n 0 60.1n {vdd} 110n {vdd} 110.1n 0 185n 0 185.1n {vdd})
-xc5 code5 code5_drive vdd 0 sg13g2_buf_1
-xc4 code4 code4_drive vdd 0 sg13g2_buf_1
-xc3 code3 code3_drive vdd 0 sg13g2_buf_1
-xc2 code2 code2_drive vdd 0 sg13g2_buf_1
-xc1 code1 code1_drive vdd 0 sg13g2_buf_1
-xc0 code0 code0_drive vdd 0 sg13g2_buf_1
+* Complement drives into inverters, as from sar_cal_cosim. Selects that no
+* code of the sequence uses are tied low.
+vseg7 seg7_n 0 pwl(0 {vdd} 175n {vdd} 175.1n 0)
+vseg6 seg6_n 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 95n 0 95.1n {vdd})
+vseg4 seg4_n 0 pwl(0 0 50n 0 50.1n {vdd} 115n {vdd} 115.1n 0 135n 0 135.1n {vdd})
+vseg3 seg3_n 0 pwl(0 {vdd} 95n {vdd} 95.1n 0 115n 0 115.1n {vdd})
+vseg2 seg2_n 0 pwl(0 {vdd} 135n {vdd} 135.1n 0 155n 0 155.1n {vdd})
+vseg0 seg0_n 0 pwl(0 {vdd} 155n {vdd} 155.1n 0 175n 0 175.1n {vdd})
+vfine7 fine7_n 0 pwl(0 {vdd} 95n {vdd} 95.1n 0 115n 0 115.1n {vdd} 175n {vdd} 175.1n 0)
+vfine1 fine1_n 0 pwl(0 {vdd} 115n {vdd} 115.1n 0 135n 0 135.1n {vdd})
+vfine0 fine0_n 0 pwl(0 0 95n 0 95.1n {vdd} 135n {vdd} 135.1n 0 175n 0 175.1n {vdd})
+xseg7 seg7 seg7_n vdd 0 sg13g2_inv_4
+xseg6 seg6 seg6_n vdd 0 sg13g2_inv_4
+xseg4 seg4 seg4_n vdd 0 sg13g2_inv_4
+xseg3 seg3 seg3_n vdd 0 sg13g2_inv_4
+xseg2 seg2 seg2_n vdd 0 sg13g2_inv_4
+xseg0 seg0 seg0_n vdd 0 sg13g2_inv_4
+xfine7 fine7 fine7_n vdd 0 sg13g2_inv_2
+xfine1 fine1 fine1_n vdd 0 sg13g2_inv_2
+xfine0 fine0 fine0_n vdd 0 sg13g2_inv_2
 
 * IP BLOCKS
 xbias vdd 0 en bias_ok nb_core nb_buf pb_load pb_pre vcpl vbuf vdet bias_gen
-xdac vdd 0 code5 code4 code3 code2 code1 code0 trim_i trim_q trim_dac
+xdac vdd 0 seg7 seg6 0 seg4 seg3 seg2 0 seg0 fine7 0 0 0 0 0 fine1 fine0 trim_i trim_q trim_dac
 xcore vdd 0 i_p i_n q_p q_n vtune_p vtune_n band0 band1 trim_i trim_q nb_core vcpl qvco_core
+xwires 0 i_p i_n q_p q_n trim_i trim_q qvco_core_wires
 xcoil_i i_p i_n 0 tank_coil
 xcoil_q q_p q_n 0 tank_coil
 xbuf_i vdd 0 i_p i_n lo_i_p lo_i_n nb_buf pb_load vbuf lo_buffer
@@ -52,13 +63,13 @@ inoise_i i_p i_n dc 0 trrandom(2 100p 0 0.41u 0)
 inoise_q q_p q_n dc 0 trrandom(2 100p 0 0.41u 0)
 
 .include $ROOT/spice/tank_coil.spice
+.include $ROOT/spice/qvco_core_wires.spice
 .include $ROOT/benches/mixer_quad.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .options method=gear reltol=1e-3
 
 .control
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(det_p) v(det_n)
-tran 5p 210n 0 5p
+tran 5p 195n 0 5p
 let lo_i = v(lo_i_p)-v(lo_i_n)
 let lo_q = v(lo_q_p)-v(lo_q_n)
 let det = v(det_p)-v(det_n)

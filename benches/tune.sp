@@ -17,19 +17,13 @@ xband0 band0 band0_drive vdd 0 sg13g2_buf_1
 xband1 band1 band1_drive vdd 0 sg13g2_buf_1
 
 * TRIM CODE 32
-vone one_drive 0 {vdd}
-vzero zero_drive 0 0
-xc5 code5 one_drive vdd 0 sg13g2_buf_1
-xc4 code4 zero_drive vdd 0 sg13g2_buf_1
-xc3 code3 zero_drive vdd 0 sg13g2_buf_1
-xc2 code2 zero_drive vdd 0 sg13g2_buf_1
-xc1 code1 zero_drive vdd 0 sg13g2_buf_1
-xc0 code0 zero_drive vdd 0 sg13g2_buf_1
+* A static code: seg4 and fine0 tied high, the other selects tied low.
 
 * IP BLOCKS
 xbias vdd 0 en bias_ok nb_core nb_buf pb_load pb_pre vcpl vbuf vdet bias_gen
-xdac vdd 0 code5 code4 code3 code2 code1 code0 trim_i trim_q trim_dac
+xdac vdd 0 0 0 0 vdd 0 0 0 0 0 0 0 0 0 0 0 vdd trim_i trim_q trim_dac
 xcore vdd 0 i_p i_n q_p q_n vtune_p vtune_n band0 band1 trim_i trim_q nb_core vcpl qvco_core
+xwires 0 i_p i_n q_p q_n trim_i trim_q qvco_core_wires
 xcoil_i i_p i_n 0 tank_coil
 xcoil_q q_p q_n 0 tank_coil
 xbuf_i vdd 0 i_p i_n lo_i_p lo_i_n nb_buf pb_load vbuf lo_buffer
@@ -49,8 +43,8 @@ inoise_i i_p i_n dc 0 trrandom(2 100p 0 0.41u 0)
 inoise_q q_p q_n dc 0 trrandom(2 100p 0 0.41u 0)
 
 .include $ROOT/spice/tank_coil.spice
+.include $ROOT/spice/qvco_core_wires.spice
 .include $ROOT/benches/mixer_quad.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .options method=gear reltol=1e-3
 
 .control

@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before design work. The first review found R1 to R12, the second
-S1 to S3. This table keeps, for each finding, the failing case, its severity, the fix or the
+The plan was reviewed twice before design work and once after the first build. The first review
+found R1 to R12, the second S1 to S3, the review of the first build (commit c261d12) Q1 to Q8. This table keeps, for each finding, the failing case, its severity, the fix or the
 reason for none, and the test or run that would fail if the fault came back. "Now" marks a
 finding whose test runs in CI today; "later" one whose test comes with a part that is not built
 yet (the calibration model, the logic testbench and flow, the drawn core), each of which stands in
@@ -24,14 +24,14 @@ signoff/nuthatch_lo.toml``) unless the row names another run.
        decision sees the phase.
      - serious
      - Fed LO through cap_cmim, channels and filter at 0.3 V (``vdet``), PMOS-input preamp.
-     - trim bench prints ``detector_gain_mv_deg`` at every corner (2.1 to 3.9 mV/deg 25 ns after
-       a code step, under the 5 mV/deg target, listed in ``signoff/pending``); main_corners.
+     - trim bench row detector_gain (settled output between codes 0 and 63, at least 5 mV/deg)
+       at every corner; main_corners.
      - now
    * - R2
      - One-sided trim gives half the range.
      - serious
-     - A second output, ``trim_q = tap(64 - code)``: first a second tree on the same string, now
-       a second R-2R ladder on the complement bits, terminated at vhi.
+     - A second output, ``trim_q = tap(64 - code)``, from the same 65-tap string through its own
+       selection switches.
      - trim_phase_low and trim_phase_high at every corner.
      - now
    * - R3
@@ -54,12 +54,13 @@ signoff/nuthatch_lo.toml``) unless the row names another run.
    * - R5
      - DAC tree too slow at ss_cold near mid code.
      - serious
-     - Taps from 0.05 to 0.35 V, NMOS-only switches, settling budgeted in cascade with the filter.
-       The trees gave way to R-2R ladders (5 kohm at every code) for simulation time.
-     - ``make dac-step`` at ss_cold on commit 4d1c37f (codes 32 to 48 and 48 to 40 into the
-       varactor load): 17.5 ns to a quarter LSB, over the 1 ns budget, listed in
-       ``signoff/pending``; main_corners at ss_cold calibrates to 0.225 degree all the same.
-     - now (recorded run)
+     - Taps from 0.20 to 0.50 V, NMOS-only two-level selection (at most 1.3 kohm at 100 MHz at
+       ss_cold), 2.6 kohm centre-node feeds, and a detector filter of about 4 ns with the
+       preamp's input, so the DAC, core and filter settle in cascade inside the strobe window.
+     - dac_step bench (codes 32 to 48 and 48 to 40 into the oscillating core) row dac_settling at
+       every corner, over its 1 ns budget and listed in ``signoff/pending``; trim bench row
+       detector_settling (the detector at the strobe after a 16-code move) at every corner.
+     - now
    * - R6
      - Calibration runs on a rising supply before the QVCO can oscillate.
      - serious
@@ -79,10 +80,12 @@ signoff/nuthatch_lo.toml``) unless the row names another run.
    * - R8
      - One-LSB limit against an S-shaped phase curve.
      - moderate
-     - Range near +-10 degrees at tt, largest step near mid at most 0.4 degree.
-     - trim bench ``step_mid_deg`` (codes 31 to 33) at every corner and in the ten mismatch
-       samples, at most 0.283 degree with the R-2R ladders; the full 64-code sweep.
-     - now (31 to 33), later (full sweep)
+     - Range near +-10 degrees at tt, largest step near mid at most 0.4 degree. The trim gain now
+       spreads by 1.5 over the corners (Q1), so the range at tt is about +-14 degrees and the
+       step near mid up to 0.74 degree; open in ``signoff/pending``.
+     - trim bench row trim_step_mid (codes 31 to 33) at every corner and in the ten mismatch
+       samples; ``make trim-sweep``, all 64 codes at every corner.
+     - now, recorded run
    * - R9
      - An en low pulse between clock edges never reached the SAR.
      - moderate
@@ -93,11 +96,11 @@ signoff/nuthatch_lo.toml``) unless the row names another run.
    * - R10
      - No run could show a calibration that fails to correct.
      - moderate
-     - Chain skew of 12 fF on one tank node, about 5 degrees before trim, and the chain's post
-       refuses an error before trim under 3 degrees; comparator offset found by bisection in
-       calmodel.
-     - planted fault ``code_bus_open`` fails main_typical; the preamp-shrink fault with calmodel.
-     - now (bus), later (preamp)
+     - Chain skew of 12 fF on one tank node, and the chain's post refuses an error before trim
+       under 3 degrees; comparator offset found by bisection in calmodel.
+     - planted fault ``dac_select_tied`` (a select of trim_dac tied high) fails trim_phase_high;
+       the preamp-shrink fault with calmodel.
+     - now (DAC), later (preamp)
    * - R11
      - LO buffer too weak for a real quad at 5.85 GHz.
      - moderate
@@ -116,12 +119,9 @@ signoff/nuthatch_lo.toml``) unless the row names another run.
      - moderate
      - bias_gen keeps the analog blocks running through en low pulses shorter than 100 ns, while
        en low resets the SAR at once, so a short pulse repeats only the calibration.
-     - chain_recal bench at tt, the project's rows recal_phase, recal_lo_amp and
-       recal_phase_moved, in the CI run of commit 222e3fa: calibrated at the top of band 0 (0.16 degree), vtune moved to its
-       bottom (0.89 degree with the old code, the case holds), a 50 ns en low pulse, recalibrated
-       to 0.29 degree with the LO at 0.76 V or more through the pulse. The enable filter's hold
-       time (bias off 141 to 217 ns after en falls) is from hand runs of bias_gen outside CI.
-     - now (tt)
+     - the chain bench's second calibration (upper to lower half of the band, a 20 ns en low
+       pulse) and its rows recal_phase, recal_lo_amp and recal_phase_moved, at every corner.
+     - now
    * - S2
      - en tied high during a slow supply ramp: calibration ends below the minimum supply.
      - serious
@@ -140,4 +140,74 @@ signoff/nuthatch_lo.toml``) unless the row names another run.
      - tune, trim and startup include bias_gen and trim_dac; the mismatch samples draw their
        mismatch too.
      - tune, trim and startup benches; amp_imbalance_mismatch.
+     - now
+   * - Q1
+     - The trim collapses when hot at low supply (87.3 to 92.1 degrees at ss, 1.14 V, 85 C), and
+       the chain there rails at code 63 with 5 degrees left.
+     - serious
+     - Cause: the coupling path's phase lead grows when hot, which removes the share of the trim
+       that comes from the coupling strength (design note "Trim range collapses when hot").
+       Coupling-gate resistors from 233 to 390 ohm, window 0.20 to 0.50 V, and a fourth locked
+       corner, ss_hot.
+     - trim_phase_low and trim_phase_high at the four corners, in the band; main_corners and
+       recal_phase (no rail); ``make crossings``.
+     - now
+   * - Q2
+     - Every bench ran above the band (6.1 to 6.3 GHz); Q1 and Q3 were invisible there.
+     - serious
+     - trim, startup and dac_step run in band 3 near 5.2 GHz; the chain calibrates in band 1
+       near 5.65 GHz, then moves to band 3 and recalibrates. Each post prints the frequency it
+       measured and prints no figure outside 5.15 to 5.825 GHz (the chain's calibrations also
+       in their halves).
+     - every row of trim, startup, dac_step and chain; tune measures the range itself.
+     - now
+   * - Q3
+     - Amplitude imbalance 0.69 dB at the bottom of the band at ss_cold and ss, 1.14 V, 85 C.
+     - serious
+     - Cause: the trim moves the coupling strength, the cores' amplitudes part and the buffers
+       did not limit (design note "Amplitude imbalance at the bottom of the band"). Buffer input
+       MIMs of 0.6 pF and 60% more core current.
+     - amp_imbalance at the four corners in band 3, amp_imbalance_mismatch over ten samples;
+       ``make trim-sweep`` over all 64 codes.
+     - now, recorded run
+   * - Q4
+     - R-2R ladders in place of the specified resistor string, steps of 0.44 to 1.94 LSB, the
+       dac_step guard widened to 30%.
+     - moderate
+     - One 65-tap rppd string, two-level NMOS selection (144 switches), the decoding in sar_cal;
+       the dac_step guard back at 10%.
+     - dac bench rows dac_step_largest and dac_step_smallest (0.75 to 1.25 LSB) at every
+       corner; planted fault ``dac_select_tied``.
+     - now
+   * - Q5
+     - Settling judged after one LSB, on a hand copy of the varactor load; a 16-code move left
+       1.6 codes at the strobe.
+     - serious
+     - Detector filter of about 4 ns with the preamp input, 2.6 kohm centre-node feeds;
+       dac_step holds qvco_core with its coils, bias and buffers.
+     - trim bench row detector_settling (at most a quarter code at the strobe) and dac_step row
+       dac_settling, at every corner.
+     - now
+   * - Q6
+     - m = N is not N units for W and L: the kit draws W and L once an instance.
+     - moderate
+     - The note "Resistor-string DAC and simulation time" corrected; the core's cross-coupled,
+       coupling and varactor devices stay repeated instances, the drawn core draws them apart.
+     - LVS of the drawn core against the schematic (qvco_core configuration).
+     - now
+   * - Q7
+     - CI took 62 to 67 minutes: the code-bus fault reran the chain after every row and
+       chain_recal started late; a bus fault re-aimed at trim would not be held by its bench.
+     - moderate
+     - chain_recal folded into the chain, the code-bus fault replaced by a select tied inside
+       trim_dac aimed at trim_phase_high, the two configurations side by side, and a CPU
+       schedule in ``doc/cpu_time.rst`` written before the full run.
+     - ``doc/cpu_time.rst``; the CI log; ci_time in ``signoff/pending``.
+     - now
+   * - Q8
+     - Decks included the kit's standard cells by an absolute path.
+     - minor
+     - The cells come through ``$PDK_ROOT`` in the configuration's ``spice.include``; no deck
+       names a path of one machine.
+     - every bench of both configurations and ``crossings/crossings.toml``.
      - now

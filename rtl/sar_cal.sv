@@ -7,6 +7,8 @@ module sar_cal (
     input  wire       bias_ok,
     input  wire       dec,
     output reg  [5:0] code,
+    output reg  [7:0] seg,   // one-hot of code[5:3]
+    output reg  [7:0] fine,  // one-hot of code[2:0]
     output wire       strobe,
     output reg        cal_done
 );
@@ -28,6 +30,10 @@ module sar_cal (
     reg        deciding;  // second cycle of a step, comparator strobed
     reg  [5:0] trial;     // one-hot bit under test
 
+    // The DAC selects are registered from the next code rather than decoded
+    // from code, so a step that changes two code bits cannot glitch a select.
+    wire [5:0] next_code = (code & ~trial) | (dec ? trial : 6'd0) | (trial >> 1);
+
     always_ff @(negedge clk or negedge reset_n)
         if (!reset_n) begin
             wait_count <= 2'd0;
@@ -35,11 +41,15 @@ module sar_cal (
             deciding   <= 1'b0;
             trial      <= 6'b100000;
             code       <= MID_CODE;
+            seg        <= 8'd1 << MID_CODE[5:3];
+            fine       <= 8'd1 << MID_CODE[2:0];
             cal_done   <= 1'b0;
         end else if (searching) begin
             deciding <= !deciding;
             if (deciding) begin
-                code      <= (code & ~trial) | (dec ? trial : 6'd0) | (trial >> 1);
+                code      <= next_code;
+                seg       <= 8'd1 << next_code[5:3];
+                fine      <= 8'd1 << next_code[2:0];
                 trial     <= trial >> 1;
                 searching <= !trial[0];
             end

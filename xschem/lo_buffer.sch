@@ -13,11 +13,11 @@ C {opin.sym} -300 -250 0 0 {name=p6 lab=out_n}
 C {ipin.sym} -300 -220 0 0 {name=p7 lab=nb_buf}
 C {ipin.sym} -300 -190 0 0 {name=p8 lab=pb_load}
 C {ipin.sym} -300 -160 0 0 {name=p9 lab=vbuf}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIP model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=in_p}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=g_p}
-T {input coupling, smallest MIM, 19 fF on the tank} 30 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CIN model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+T {input coupling, 0.6 pF: the pair sees most of the tank swing and limits} 30 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CIN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l3 lab=in_n}
 C {lab_pin.sym} 260 30 0 1 {name=l4 lab=g_n}
 C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RIP w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}

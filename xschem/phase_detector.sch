@@ -80,17 +80,17 @@ C {lab_pin.sym} 800 410 0 1 {name=l45 lab=fB_n}
 C {lab_pin.sym} 760 440 0 0 {name=l46 lab=lo_q_n}
 C {lab_pin.sym} 800 470 0 1 {name=l47 lab=mix_p}
 C {lab_pin.sym} 800 440 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/rppd.sym} 1040 440 0 0 {name=RDP w=0.5u l=4.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 440 0 0 {name=RDP w=0.5u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 410 0 1 {name=l49 lab=mix_p}
 C {lab_pin.sym} 1040 470 0 1 {name=l50 lab=det_p}
-T {2.5 kohm and 2 pF: 5 ns, and the preamp input adds less} 1070 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 440 0 0 {name=RDN w=0.5u l=4.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.25 kohm and 1.0 pF; with the switches and the 0.4 pF preamp input about 4 ns at ss_hot} 1070 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 440 0 0 {name=RDN w=0.5u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 410 0 1 {name=l51 lab=mix_n}
 C {lab_pin.sym} 1300 470 0 1 {name=l52 lab=det_n}
-C {sg13g2_pr/cap_cmim.sym} 0 660 0 0 {name=CDP model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 660 0 0 {name=CDP model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 630 0 1 {name=l53 lab=det_p}
 C {lab_pin.sym} 0 690 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 260 660 0 0 {name=CDN model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 660 0 0 {name=CDN model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 630 0 1 {name=l55 lab=det_n}
 C {lab_pin.sym} 260 690 0 1 {name=l56 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 520 660 0 0 {name=CWP model=cparasitic C=10f spiceprefix=X}

@@ -55,12 +55,12 @@ T {10k gate feed, 2 ns} 30 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 220 0 0 {name=RGIN w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 190 0 1 {name=l23 lab=pb_i}
 C {lab_pin.sym} 260 250 0 1 {name=l24 lab=gpi_p}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=MRI l=0.13u w=2.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=MRI l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 190 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 500 220 0 0 {name=l26 lab=pb_i}
 C {lab_pin.sym} 540 250 0 1 {name=l27 lab=pb_i}
 C {lab_pin.sym} 540 220 0 1 {name=l28 lab=vdd}
-T {replica, 1/15 of one PMOS side} 550 160 0 0 0.2 0.2 {}
+T {replica, 1/25 of one PMOS side: swing for buffer limiting at ss_hot} 550 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 220 0 0 {name=MMI l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 190 0 1 {name=l29 lab=pb_i}
 C {lab_pin.sym} 760 220 0 0 {name=l30 lab=nb_core}
@@ -167,31 +167,20 @@ C {lab_pin.sym} 280 1070 0 1 {name=l97 lab=cti_n}
 C {lab_pin.sym} 240 1100 0 0 {name=l98 lab=gci_n}
 C {lab_pin.sym} 280 1130 0 1 {name=l99 lab=cti_n}
 C {lab_pin.sym} 280 1100 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/rppd.sym} 520 1100 0 0 {name=RTIP w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 1100 0 0 {name=RTIP w=0.5u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1070 0 1 {name=l101 lab=trim_i}
 C {lab_pin.sym} 520 1130 0 1 {name=l102 lab=cti_p}
-T {trim feed, isolates the centre node} 550 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 1100 0 0 {name=RTIN w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2.6k trim feed: centre node settles in about 1 ns} 550 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 1100 0 0 {name=RTIN w=0.5u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 1070 0 1 {name=l103 lab=trim_i}
 C {lab_pin.sym} 780 1130 0 1 {name=l104 lab=cti_n}
-C {sg13g2_pr/rppd.sym} 1040 1100 0 0 {name=RCIP w=1u l=0.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 1100 0 0 {name=RCIP w=1u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1070 0 1 {name=l105 lab=vcpl}
 C {lab_pin.sym} 1040 1130 0 1 {name=l106 lab=gci_p}
-T {233 ohm: path RC pole near 5.5 GHz} 1070 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 1100 0 0 {name=RCIN w=1u l=0.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {390 ohm: less path lead, so the trim also moves the coupling gain} 1070 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 1100 0 0 {name=RCIN w=1u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 1070 0 1 {name=l107 lab=vcpl}
 C {lab_pin.sym} 1300 1130 0 1 {name=l108 lab=gci_n}
-C {sg13g2_pr/cap_cpara.sym} 0 1320 0 0 {name=CWIP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1290 0 1 {name=l109 lab=i_p}
-C {lab_pin.sym} 0 1350 0 1 {name=l110 lab=vss}
-T {tank wiring estimate} 30 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 1320 0 0 {name=CWIN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 260 1290 0 1 {name=l111 lab=i_n}
-C {lab_pin.sym} 260 1350 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 1320 0 0 {name=CWTI model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 520 1290 0 1 {name=l113 lab=trim_i}
-C {lab_pin.sym} 520 1350 0 1 {name=l114 lab=vss}
-T {trim wiring estimate} 550 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1320 0 0 {name=MNQP[1:0] l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1290 0 1 {name=l115 lab=q_p}
 C {lab_pin.sym} 760 1320 0 0 {name=l116 lab=q_n}
@@ -224,7 +213,7 @@ C {lab_pin.sym} 780 1570 0 1 {name=l136 lab=gpq_n}
 C {sg13g2_pr/rppd.sym} 1040 1540 0 0 {name=RGQN w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1510 0 1 {name=l137 lab=pb_q}
 C {lab_pin.sym} 1040 1570 0 1 {name=l138 lab=gpq_p}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1540 0 0 {name=MRQ l=0.13u w=2.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1540 0 0 {name=MRQ l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1510 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 1280 1540 0 0 {name=l140 lab=pb_q}
 C {lab_pin.sym} 1320 1570 0 1 {name=l141 lab=pb_q}
@@ -324,24 +313,15 @@ C {lab_pin.sym} 1060 2390 0 1 {name=l211 lab=ctq_n}
 C {lab_pin.sym} 1020 2420 0 0 {name=l212 lab=gcq_n}
 C {lab_pin.sym} 1060 2450 0 1 {name=l213 lab=ctq_n}
 C {lab_pin.sym} 1060 2420 0 1 {name=l214 lab=vss}
-C {sg13g2_pr/rppd.sym} 1300 2420 0 0 {name=RTQP w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 2420 0 0 {name=RTQP w=0.5u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 2390 0 1 {name=l215 lab=trim_q}
 C {lab_pin.sym} 1300 2450 0 1 {name=l216 lab=ctq_p}
-C {sg13g2_pr/rppd.sym} 0 2640 0 0 {name=RTQN w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2640 0 0 {name=RTQN w=0.5u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2610 0 1 {name=l217 lab=trim_q}
 C {lab_pin.sym} 0 2670 0 1 {name=l218 lab=ctq_n}
-C {sg13g2_pr/rppd.sym} 260 2640 0 0 {name=RCQP w=1u l=0.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 2640 0 0 {name=RCQP w=1u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 2610 0 1 {name=l219 lab=vcpl}
 C {lab_pin.sym} 260 2670 0 1 {name=l220 lab=gcq_p}
-C {sg13g2_pr/rppd.sym} 520 2640 0 0 {name=RCQN w=1u l=0.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 2640 0 0 {name=RCQN w=1u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 2610 0 1 {name=l221 lab=vcpl}
 C {lab_pin.sym} 520 2670 0 1 {name=l222 lab=gcq_n}
-C {sg13g2_pr/cap_cpara.sym} 780 2640 0 0 {name=CWQP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 780 2610 0 1 {name=l223 lab=q_p}
-C {lab_pin.sym} 780 2670 0 1 {name=l224 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 2640 0 0 {name=CWQN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1040 2610 0 1 {name=l225 lab=q_n}
-C {lab_pin.sym} 1040 2670 0 1 {name=l226 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 2640 0 0 {name=CWTQ model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 2610 0 1 {name=l227 lab=trim_q}
-C {lab_pin.sym} 1300 2670 0 1 {name=l228 lab=vss}

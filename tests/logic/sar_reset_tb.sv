@@ -13,6 +13,8 @@ module sar_reset_tb;
     logic [5:0] target = 6'd41;
 
     wire  [5:0] code;
+    wire  [7:0] seg;
+    wire  [7:0] fine;
     wire        strobe;
     wire        cal_done;
     wire        request = en & bias_ok;
@@ -28,6 +30,8 @@ module sar_reset_tb;
         .bias_ok  (bias_ok),
         .dec      (dec),
         .code     (code),
+        .seg      (seg),
+        .fine     (fine),
         .strobe   (strobe),
         .cal_done (cal_done)
     );
@@ -71,14 +75,21 @@ module sar_reset_tb;
         #0.5;
         forever begin
             // Icarus 13 takes if ($isunknown(...)) even when it returns 0
-            if ((^{code, strobe, cal_done}) === 1'bx) begin
+            if ((^{code, seg, fine, strobe, cal_done}) === 1'bx) begin
                 if (unknown_outputs < 10)
-                    $display("UNKNOWN at %0.1f ns: code %b strobe %b cal_done %b",
-                             $realtime, code, strobe, cal_done);
+                    $display("UNKNOWN at %0.1f ns: code %b seg %b fine %b strobe %b cal_done %b",
+                             $realtime, code, seg, fine, strobe, cal_done);
                 unknown_outputs++;
+            end else begin
+                if ($countones(seg) != 1 || $countones(fine) != 1)
+                    fail($sformatf("selects not one-hot: seg %b fine %b", seg, fine));
+                if (seg !== 8'd1 << code[5:3] || fine !== 8'd1 << code[2:0])
+                    fail($sformatf("selects seg %b fine %b for code %0d", seg, fine, code));
             end
             if (!request && (code !== 6'd32 || cal_done !== 1'b0 || strobe !== 1'b0))
                 fail($sformatf("in reset: code %0d cal_done %b strobe %b", code, cal_done, strobe));
+            if (!request && (seg !== 8'b0001_0000 || fine !== 8'b0000_0001))
+                fail($sformatf("in reset: seg %b fine %b", seg, fine));
             if (request && strobe_count == 0 && code !== 6'd32)
                 fail($sformatf("code %0d during the start-up wait", code));
             #1;

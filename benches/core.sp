@@ -1,0 +1,63 @@
+core: I/Q phase of the drawn core with the trim inputs at the end codes of trim_dac
+* Band 3 with vtune_p - vtune_n = +0.2 V, as the trim bench.
+* Setting B (code 63) from 0 to 70 ns, A (code 0) from 70 to 100 ns, B again
+* from 100 to 130 ns. Phase A is read over 94 to 100 ns, phase B
+* over 124 to 130 ns.
+
+* TRIM END CODES AND DAC OUTPUT RESISTANCE
+* trim_dac's taps at codes 0 and 63 (a divider of the supply, dac bench at tt)
+.param code0_i={0.2*vdd/1.2} code0_q={0.5*vdd/1.2}
+.param code63_i={0.4953*vdd/1.2} code63_q={0.2047*vdd/1.2}
+.param trim_rppd_l=3.6u  $ rppd w=0.5u, about 2 kohm
+
+* SUPPLY AND CONTROLS
+vdd vdd 0 {vdd}
+ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd})
+ren en_drive en 1k
+vtp vtp_drive 0 0.7
+rtp vtp_drive vtune_p 1k
+vtn vtn_drive 0 0.5
+rtn vtn_drive vtune_n 1k
+vband band_drive 0 {vdd}
+xband0 band0 band_drive vdd 0 sg13g2_buf_1
+xband1 band1 band_drive vdd 0 sg13g2_buf_1
+
+* TRIM INPUTS
+vti trim_i_drive 0 pwl(0 {code63_i} 70n {code63_i} 70.1n {code0_i} 100n {code0_i} 100.1n {code63_i})
+vtq trim_q_drive 0 pwl(0 {code63_q} 70n {code63_q} 70.1n {code0_q} 100n {code0_q} 100.1n {code63_q})
+xrti trim_i_drive trim_i 0 rppd w=0.5u l={trim_rppd_l} m=1 b=0
+xrtq trim_q_drive trim_q 0 rppd w=0.5u l={trim_rppd_l} m=1 b=0
+
+* IP BLOCKS
+xbias vdd 0 en bias_ok nb_core nb_buf pb_load pb_pre vcpl vbuf vdet bias_gen
+xcore vdd 0 i_p i_n q_p q_n vtune_p vtune_n band0 band1 trim_i trim_q nb_core vcpl qvco_core
+xcoil_i i_p i_n 0 tank_coil
+xcoil_q q_p q_n 0 tank_coil
+xbuf_i vdd 0 i_p i_n lo_i_p lo_i_n nb_buf pb_load vbuf lo_buffer
+xbuf_q vdd 0 q_p q_n lo_q_p lo_q_n nb_buf pb_load vbuf lo_buffer
+
+* MIXER QUAD LOADS
+xquad_i vdd 0 lo_i_p lo_i_n mixer_quad
+xquad_q vdd 0 lo_q_p lo_q_n mixer_quad
+
+* TANK NOISE
+* The seeded start-up current of the trim bench, redrawn every 100 ps.
+inoise_i i_p i_n dc 0 trrandom(2 100p 0 0.41u 0)
+inoise_q q_p q_n dc 0 trrandom(2 100p 0 0.41u 0)
+
+.include $ROOT/build/xschem/bias_gen.sub.spice
+.include $ROOT/build/xschem/lo_buffer.sub.spice
+.include $ROOT/spice/tank_coil.spice
+.include $ROOT/benches/mixer_quad.spice
+.options method=gear reltol=1e-3
+
+.control
+save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n)
+tran 5p 130n 0 5p
+let lo_i = v(lo_i_p)-v(lo_i_n)
+let lo_q = v(lo_q_p)-v(lo_q_n)
+set wr_singlescale
+set wr_vecnames
+wrdata core.txt lo_i lo_q
+.endc
+.end

@@ -4,8 +4,8 @@ nuthatch-lo is a self-calibrating quadrature LO for a 5 GHz direct-conversion WL
 IHP SG13G2 (sg13_lv devices, one 1.2 V supply). Two complementary cross-coupled LC VCOs are locked
 in quadrature by parallel coupling pairs, and series MOS varactors in the four coupling paths set
 the I/Q phase. At enable a SAR search over a 6-bit trim code moves the I-side and Q-side coupling
-varactors in opposite directions through a two-ladder R-2R DAC until a passive quadrature phase
-detector on the mixer-gate nodes reads zero, and then raises `cal_done`.
+varactors in opposite directions through a 65-tap rppd resistor-string DAC until a passive
+quadrature phase detector on the mixer-gate nodes reads zero, and then raises `cal_done`.
 
 ```
  vtune_p/n, band[1:0]
@@ -92,10 +92,13 @@ make main     # builds everything, runs the whole chain at tt: phase before and 
 make check    # unit tests, the logic's reset test, and `signoff run` on every configuration
 ```
 
-`make sim BENCH=trim CORNER=ss_cold` runs one bench at one corner, `make dac-step` the DAC step
-at ss_cold and `make chain-ramp` the whole chain through a 2 us supply ramp at tt (recorded runs,
-outside CI for their time). `.ci/run` installs the packages it needs (see `requirements.txt`) and runs `make check`
-from a clean build.
+`make sim BENCH=trim CORNER=ss_cold` runs one bench at one corner. The recorded runs, outside CI
+for their time, are `make trim-sweep` (all 64 codes at the four corners), `make chain-ramp` (the
+whole chain through a 2 us supply ramp at the four corners) and `make crossings` (the shortest
+bench of each block at the specification's crossings, `crossings/crossings.toml`). `make layout`
+draws the QVCO core (`layout/qvco_core.tcl`, Magic) and `make layout-picture` renders
+`doc/qvco_core_layout.png`. `.ci/run` installs the packages it needs (see `requirements.txt`) and
+runs `make check` from a clean build.
 
 ## Ports
 
@@ -113,7 +116,9 @@ from a clean build.
 
 - The kit's xschemrc and ngspice start-up file read `PDK`, which the Makefile sets to ihp-sg13g2.
 - The kit's sg13_lv subcircuits compute the junction areas and perimeters (as, ad, ps, pd) from
-  w and ng when they are not given, so the schematics leave them out.
+  w and ng when they are not given, so the schematics leave them out. The same rule turns the
+  as = 0 that Magic's extraction writes on every device but one of a shared source net into
+  a second, default junction area; see `signoff/pending` (extracted_core_in_benches).
 - There is no inductor model in the kit: `tank_coil` is the project's lumped model.
 
 ## Layout of the repository
@@ -121,10 +126,12 @@ from a clean build.
 | Path | Content |
 |---|---|
 | `xschem/` | leaf cells: bias_gen, qvco_core, lo_buffer, phase_detector, comparator, trim_dac |
-| `spice/` | the top level `nuthatch_lo`, the tank coil model, the co-simulation wrapper of the logic |
+| `spice/` | the top level `nuthatch_lo`, the tank coil model, the core's schematic wire loads, the co-simulation wrapper of the logic |
+| `layout/` | the Magic script of the QVCO core, the rppd marker step and the picture script |
+| `crossings/` | the configuration of the crossing runs |
 | `rtl/` | `sar_cal.sv`, the calibration logic |
 | `benches/` | ngspice decks and their post scripts |
 | `measurement/` | frequency, phase, amplitude and start-up extraction used by the post scripts |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `signoff/` | the locked limits, the two configurations (nuthatch_lo of kind models, qvco_core of kind analog) and the pending list |
 | `tests/` | measurement tests and their cases, the logic's reset test, planted faults |
 | `doc/` | design review table, CPU time per bench, notes on design failures |

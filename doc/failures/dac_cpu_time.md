@@ -1,4 +1,4 @@
-# Resistor-string DAC too costly to simulate
+# Resistor-string DAC and simulation time
 
 The first trim_dac was the planned 65-tap rppd string with two NMOS-only binary trees: 276 MOS
 devices, as many as the two VCO cores, buffers and detector together. Every one of them is a PSP
@@ -14,9 +14,14 @@ Fix: two R-2R ladders (R = 5 kohm, 2R = 10 kohm) between vlo = 0.05 V and vhi = 
 switched by two 16 um NMOS devices, the I ladder terminated at vlo and the Q ladder, driven by the
 complement bits, terminated at vhi. So trim_i = tap(code) and trim_q = tap(64 - code) as before,
 both 0.2 V at code 32, the switches keep the overdrive of design review R5, and the DAC has 36 MOS
-devices. In the same change the mirror arrays of bias_gen became kit devices with m = N (the kit
-scales the threshold and mobility mismatch by 1/sqrt(m*W*L), so the statistics are those of N
-repeated units); that took bias_gen from 155 to 65 MOS devices. The same 40 ns profile with the
+devices. In the same change the mirror arrays of bias_gen became kit devices with m = N; that took
+bias_gen from 155 to 65 MOS devices. The statistics of such a device are not those of N repeated
+units: the kit's mismatch library divides only the threshold and mobility draws by
+sqrt(m*W*L), while W and L are drawn once for the instance with an absolute sigma and shared by
+all m copies, so at L = 0.13 um an m = 4 device carries twice the length spread of four units.
+The bias mirrors (L of 0.25 to 1 um, where the length draw is small against L) and the
+comparator's preamp arrays keep m = N; the core's cross-coupled, coupling and varactor devices,
+whose matching sets the I/Q phase, stay repeated instances. The same 40 ns profile with the
 bias change alone (a hand run before commit e584130) took 96 s instead of 111 s. The
 comparator's preamp arrays (input pairs, tail, bleeders) went the same way, from 30 to 5 MOS
 devices; its check deck still resolves a 1 mV input of either sign, with 0.44 ns from strobe to
@@ -35,3 +40,15 @@ built.
 Result: in the CI run of commit 222e3fa each chain took 18 to 20 minutes instead of about 50, and
 the whole CI run 62 minutes instead of about 2 hours, with every row of the chain met as before
 (0.33 degree after calibration at tt).
+
+## The string restored
+
+The ladders were not the specified DAC, and their uneven steps forced the step guard of the
+dac_step deck from 10% to 30%. trim_dac is again one 65-tap rppd string (64 units of 31 ohm
+between divider taps at 0.20 and 0.50 V, 150 uA), now with a two-level selection: 64 segment
+switches a side join the taps of the selected segment to eight fine lines, and eight fine switches
+join one fine line to the output. The 3-to-8 decoding moved into sar_cal, which drives the eight
+segment and eight fine selects through kit inverters. That is 144 switches and 32 driver
+devices, against 276 switches and 24 driver devices for the two binary trees; the chain deck
+holds about 430 MOS devices. The steps are 1.000 LSB within 0.01% at every corner (dac bench,
+DC, no load).
