@@ -1,5 +1,6 @@
 trim: phase, amplitude and detector against the trim code, at the bottom of the band
-* Band 3 with vtune_p - vtune_n = +0.2 V, near 5.25 GHz at every corner.
+* Band 2 with vtune at 0, 5.3 to 5.4 GHz at every corner. Band 3 tops out near
+* 5.2 GHz at ss_cold, too close to the band edge for a bench that must stay in it.
 * Codes held in turn (ns): 32 from 0, 48 from 50, 31 from 95, 33 from 115,
 * 16 from 135, 0 from 155, 63 from 175 to 195. The move from 32 to 48 is the
 * SAR's first 16-code step; the detector is read at its strobe, 30 ns later.
@@ -8,13 +9,14 @@ trim: phase, amplitude and detector against the trim code, at the bottom of the 
 vdd vdd 0 {vdd}
 ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd})
 ren en_drive en 1k
-vtp vtp_drive 0 0.7
+vtp vtp_drive 0 0.6
 rtp vtp_drive vtune_p 1k
-vtn vtn_drive 0 0.5
+vtn vtn_drive 0 0.6
 rtn vtn_drive vtune_n 1k
-vband band_drive 0 {vdd}
-xband0 band0 band_drive vdd 0 sg13g2_buf_1
-xband1 band1 band_drive vdd 0 sg13g2_buf_1
+vb1 band1_drive 0 {vdd}
+vb0 band0_drive 0 0
+xband1 band1 band1_drive vdd 0 sg13g2_buf_1
+xband0 band0 band0_drive vdd 0 sg13g2_buf_1
 
 * TRIM CODE SEQUENCE
 * Complement drives into inverters, as from sar_cal_cosim. Selects that no
