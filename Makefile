@@ -75,9 +75,9 @@ chain-ramp: all
 	  --out $(RECORDED)/chain_ramp_$$item,$(CORNERS),chain_ramp)
 
 crossings: all
-	$(call side_by_side,for bench in $(CROSSING_BENCHES); do \
+	$(call side_by_side,failed=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim crossings/crossings.toml $$bench --corner $$item --samples 0 \
-	  --out $(RECORDED)/crossings_$$item/$$bench || exit 1; done,$(CROSSINGS),crossings)
+	  --out $(RECORDED)/crossings_$$item/$$bench || failed=1; done; exit $$failed,$(CROSSINGS),crossings)
 
 clean:
 	rm -rf $(BUILD)

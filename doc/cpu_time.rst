@@ -85,3 +85,76 @@ two calibrations need 840 ns of a deck of about 430 MOS devices at a 5 ps step, 
 mismatch samples of trim (80 CPU-minutes) cannot move to a shorter bench, since the locked row
 names the trim figure. The specification aims at 30 minutes; ci_time stays in
 ``signoff/pending`` with the measured time.
+
+Measured
+--------
+
+Wall time of each run in the CI run of commit 2237edf (``.ci/run`` on a clean clone with an empty
+HOME, 8 cores, eight runs at a time), from the start and end of each run's folder. With every
+core busy these are close to the CPU time of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - chain
+     - 50.9 min
+     - 47.1 min
+     - 41.8 min
+     - 50.9 min
+   * - trim
+     - 7.8 min (samples 6.2 to 7.4)
+     - 7.5 min
+     - 7.2 min
+     - 7.7 min
+   * - startup
+     - 7.2 min
+     - 7.1 min
+     - 6.9 min
+     - 6.9 min
+   * - tune
+     - 5.4 min
+     - 5.6 min
+     - 5.7 min
+     - 6.5 min
+   * - dac_step
+     - 3.2 min
+     - 3.2 min
+     - 3.3 min
+     - 3.8 min
+   * - bias, comparator_check, dac
+     - under 0.3 min each
+     -
+     -
+     -
+   * - fault dac_select_tied (trim)
+     - 7.5 min
+     - 7.0 min
+     - 6.8 min
+     - 7.0 min
+   * - fault bias_startup_branch_removed (bias)
+     - 0.2 min
+     - 0.2 min
+     - 0.2 min
+     - 0.1 min
+   * - core (qvco_core, extracted)
+     - 3.4 min
+     - 3.5 min
+     - 3.2 min
+     - 3.2 min
+
+The whole run took 58.7 minutes (04:53 to 05:52). The rows of nuthatch_lo took 51 minutes
+(3059 s) with the chains as the longest path, then the faults 7.5 minutes; qvco_core ended
+OPEN after about 5 minutes beside it. The run failed on one item: the dac_select_tied fault moved
+the trim bench at ss_cold to 5.135 GHz, under the band, so the bench printed no figure and the
+fault counted as no catch. The trim bench now runs in band 2 (5.3 to 5.4 GHz).
+
+The CI run of commit d7684fe (the trim bench in band 2) ended green in 77.7 minutes (05:54 to
+07:12), with the row phase at 68 minutes (4090 s) and the faults at 9.3 minutes. That run shared
+the 8 cores with the recorded crossing runs (four more ngspice runs until about 06:45) and, from
+06:52, with the four chain-ramp runs, so its times are not a measure of CI on its own machine;
+its chains took about 60 minutes each instead of 42 to 51.

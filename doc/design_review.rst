@@ -6,8 +6,8 @@ found R1 to R12, the second S1 to S3, the review of the first build (commit c261
 reason for none, and the test or run that would fail if the fault came back. "Now" marks a
 finding whose test runs in CI today; "later" one whose test comes with a part that is not built
 yet (the calibration model, the logic testbench and flow, the drawn core), each of which stands in
-``signoff/pending``. Figures are from the CI run of commit 222e3fa (``signoff run
-signoff/nuthatch_lo.toml``) unless the row names another run.
+``signoff/pending``. Figures are from the CI run of commit d7684fe (``signoff run`` on both
+configurations) unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -155,8 +155,8 @@ signoff/nuthatch_lo.toml``) unless the row names another run.
    * - Q2
      - Every bench ran above the band (6.1 to 6.3 GHz); Q1 and Q3 were invisible there.
      - serious
-     - trim, startup and dac_step run in band 3 near 5.2 GHz; the chain calibrates in band 1
-       near 5.65 GHz, then moves to band 3 and recalibrates. Each post prints the frequency it
+     - trim runs in band 2 near 5.35 GHz, startup and dac_step in band 3 near 5.2 GHz; the chain
+       calibrates in band 1 near 5.7 GHz, then moves to band 3 and recalibrates. Each post prints the frequency it
        measured and prints no figure outside 5.15 to 5.825 GHz (the chain's calibrations also
        in their halves).
      - every row of trim, startup, dac_step and chain; tune measures the range itself.

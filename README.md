@@ -26,55 +26,61 @@ quadrature phase detector on the mixer-gate nodes reads zero, and then raises `c
 
 ## Results
 
-All figures are from the schematic (every block as transistors, with estimated wire loads) in
-the CI run of commit 222e3fa (`signoff run signoff/nuthatch_lo.toml` on a clean clone). The worst
-corner is given; "tt, 10 samples" is the fixed-seed mismatch run. Nothing is drawn or extracted yet.
-The run's verdict is `SIGNOFF OPEN`: every failing item stands in `signoff/pending`, and both planted
-faults (the bias start-up branch removed, the code bus to trim_dac left open) were caught.
+Figures are from the CI run of commit d7684fe (`.ci/run` on a clean clone, `signoff run` on both
+configurations). The worst of the four corners is given; "tt, 10 samples" is the fixed-seed
+mismatch run. Every row of `signoff/nuthatch_lo.toml` is judged on the schematic (every block as
+transistors, with estimated wire loads); the drawn core is judged in `signoff/qvco_core.toml` on
+its extracted netlist. The verdicts are `SIGNOFF OPEN` for both: every failing item stands in
+`signoff/pending`, and the three planted faults (bias start-up branch removed, a trim_dac select
+tied high, a coupling drain on the wrong tank node in the layout) were caught.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| tuning_low, contiguous range, low end | at most 5.15 GHz | 4.901 GHz | ss_cold | schematic |
-| tuning_high, contiguous range, high end | at least 5.85 GHz | 6.260 GHz | ff_hot | schematic |
-| trim_phase_low, smaller of codes 0 and 63 | at most 84 deg | 81.88 deg | ff_hot | schematic |
-| trim_phase_high, larger of codes 0 and 63 | at least 96 deg | 97.37 deg | ff_hot | schematic |
-| startup_time, enable to 90% of the LO | at most 50 ns | 26.3 ns | ss_cold | schematic |
-| bias_startup, enable and supply ramp | at most 50 ns | 9.8 ns | tt | schematic |
-| amp_imbalance, over the trim codes | at most 0.5 dB | 0.421 dB | ss_cold | schematic |
-| amp_imbalance_mismatch | at most 0.5 dB | 0.350 dB | tt, 10 samples | schematic |
-| main_typical, phase error after calibration | at most 1.5 deg | 0.333 deg | tt | schematic |
-| main_corners, phase error after calibration | at most 1.5 deg | 0.333 deg | tt (0.225 ss_cold, 0.078 ff_hot) | schematic |
-| phase_before_trim, with the 12 fF chain skew | reported | 4.47 deg | tt (4.42 ss_cold, 4.93 ff_hot) | schematic |
-| cal_done_time, enable to cal_done | at most 500 ns | 345.2 ns | every corner | schematic |
-| power, calibration running | at most 30 mW | 22.72 mW | tt | schematic |
+| tuning_low, contiguous range, low end | at most 5.15 GHz | 4.905 GHz | ss_cold | schematic |
+| tuning_high, contiguous range, high end | at least 5.85 GHz | 6.244 GHz | ff_hot | schematic |
+| trim_phase_low, smaller of codes 0 and 63 | at most 84 deg | 76.37 deg | ss_hot | schematic |
+| trim_phase_high, larger of codes 0 and 63 | at least 96 deg | 103.37 deg | ss_hot | schematic |
+| startup_time, enable to 90% of the LO | at most 50 ns | 37.0 ns | ss_hot | schematic |
+| bias_startup, enable and supply ramp | at most 50 ns | 13.4 ns | ss_hot | schematic |
+| amp_imbalance, over the trim codes | at most 0.5 dB | 0.335 dB | ss_hot | schematic |
+| amp_imbalance_mismatch | at most 0.5 dB | 0.147 dB | tt, 10 samples | schematic |
+| main_typical, phase error after calibration | at most 1.5 deg | 0.390 deg | tt | schematic |
+| main_corners, phase error after calibration | at most 1.5 deg | 0.909 deg | ss_cold | schematic |
+| phase_before_trim, with the 12 fF chain skew | reported | 5.36 to 7.86 deg | ss_hot | schematic |
+| cal_done_time, enable to cal_done | at most 500 ns | 365.2 ns | ss_hot | schematic |
+| power, calibration running | at most 30 mW | 24.24 mW | tt | schematic |
+| core_trim_span, drawn core alone | at least 6 deg | 0.03 deg (11.7 at tt) | ss_hot | extracted layout, open (tool) |
 | residual_phase, residual_phase_mismatch, model_agreement | | not built (calmodel) | | pending |
 | logic rows (sar_bench, sar_flow) | | not built | | pending |
+
+The trim bench runs in band 2 at 5.42 to 5.49 GHz, the startup and dac_step benches in band 3 at
+5.20 to 5.33 GHz, and the chain calibrates at 5.56 to 5.74 GHz, moves to 5.20 to 5.30 GHz and
+calibrates again; each bench prints the frequency it measured and no figure outside the band.
 
 The project's own rows, in the same run:
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
-| recal_phase, after vtune moved across band 0 and a 50 ns en low pulse | at most 1.5 deg | 0.289 deg | tt |
-| recal_lo_amp, LO through the en pulse | at least 0.5 V | 0.764 V | tt |
-| recal_phase_moved, old code after the vtune move | reported | 0.889 deg (0.156 before the move) | tt |
+| recal_phase, after the channel move and a 20 ns en low pulse | at most 1.5 deg | 0.382 deg | tt |
+| recal_lo_amp, LO through the en pulse | at least 0.5 V | 0.785 V | ss_hot |
+| recal_phase_moved, first code after the channel move | reported | 1.011 deg | ss_cold |
+| detector_settling, at the strobe after a 16-code move | at most 0.25 code | 0.112 code | ss_cold |
+| detector_gain, settled | at least 5 mV/deg | 4.18 mV/deg | ss_cold, open |
+| trim_step_mid, codes 31 to 33 | at most 0.4 deg | 0.955 deg | ss_cold, open |
+| trim_monotonic | 1 | 1 | every corner |
+| dac_step_largest, dac_step_smallest | 0.75 to 1.25 LSB | 0.9998 to 1.000 LSB | every corner |
+| dac_settling, DAC outputs into the core | at most 1 ns | 9.47 ns | ss_hot, open |
 | comparator_resolves, 1 mV of either sign | at least 1 | 1 | every corner |
 | comparator_delay, strobe to decision | at most 10 ns | 0.67 ns | ss_cold |
 
-Other figures of the same run:
+The drawn core (`doc/qvco_core_layout.png`, 115.3 by 207.8 um) is DRC clean in the kit's KLayout
+deck and matches its schematic in LVS in the same run. Its extracted netlist is simulated only in
+its own configuration, because the extraction gives most varactors a second, default junction
+area (design note "Extracted varactors get a second junction area"); that is why core_trim_span
+misses at ss_hot, and why the benches of nuthatch_lo hold the schematic core.
 
-| Figure | Result | Corner |
-|---|---|---|
-| tuning range at tt | 4.89 to 6.28 GHz | tt |
-| LO amplitude at the mixer gates, top of band 0 | 0.664 V peak differential | ss_cold |
-| phase error at code 32 before trim, no skew | 0.024 deg (tt), up to 1.28 deg | tt, 10 samples |
-| detector output per degree, 25 ns after a code step | 2.11 mV/deg (3.39 at tt) | ss_cold |
-| largest phase step, codes 31 to 33 | 0.243 deg (0.283 in one sample) | ff_hot |
-| bias_gen supply current | 517 uA | ss_cold |
-
-Recorded runs outside CI (`signoff sim` on commit 4d1c37f, the same circuit): `make dac-step` gives
-17.5 ns from a code step to a quarter LSB at ss_cold (pending, against a 1 ns budget); `make chain-ramp`, the whole
-chain with en tied high through a 2 us supply ramp at tt, raises `bias_ok` at 1.05 V and ends
-0.343 degree from quadrature with `cal_done` at full supply.
+Recorded runs outside CI (`doc/recorded_runs.md`): the trim sweep over all 64 codes, the
+crossings, and the chain through a 2 us supply ramp at the four corners.
 
 ## Sign-off
 

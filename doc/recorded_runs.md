@@ -26,3 +26,39 @@ corner.
   segment, read 44 to 50 ns after enable, and code 63 reads 0.395 dB; the trim bench, which
   reaches code 0 from code 16 at 175 ns, reads 0.39 dB there. The figure is kept as measured; a
   sweep that starts at mid code would tell whether it is the start-up or the code.
+
+## Crossings
+
+`make crossings`: the shortest bench of each block at the crossings that the four sign-off
+corners miss (`crossings/crossings.toml`): ff_hot_low (ff, 1.14 V, 85 C, bcs passives),
+ss_cold_bcs and ss_hot_bcs (ss, 1.14 V, -20 and 85 C, bcs passives) and ff_hot_wcs (ff, 1.26 V,
+85 C, wcs passives). The trim bench ran in band 2 (the circuit and benches of commit d7684fe), the
+others as at commit 2237edf, which differs only in that bench. The stream at ff_hot_wcs stopped
+after dac_step on the first pass; its startup, tune and trim runs were made by hand with the same
+command.
+
+| Bench, figure | ff_hot_low | ss_cold_bcs | ss_hot_bcs | ff_hot_wcs |
+|---|---|---|---|---|
+| bias, start-up (ns) | 10.2 | 8.1 | 12.7 | 9.5 |
+| bias, bias_ok at the end | high | high | **low** | high |
+| bias, supply current (uA) | 451 | 630 | 531 | 395 |
+| comparator_check, resolves / delay (ns) | 1 / 0.38 | 1 / 0.67 | 1 / 0.64 | 1 / 0.32 |
+| dac_step, settling (ns) | 7.8 | 8.0 | 7.9 | **no figure: 5.062 GHz** |
+| startup, t90 (ns) | 19.9 | 19.1 | 28.6 | 21.4 |
+| tune, range (GHz) | 4.888 to 6.303 | 5.114 to 6.413 | 5.076 to 6.414 | 4.697 to 6.164 |
+| trim, codes 0 / 63 (deg) | 77.4 / 102.4 | 73.1 / 106.7 | 77.2 / 102.6 | 74.5 / 105.0 |
+| trim, imbalance (dB) | 0.13 | 0.36 | 0.43 | 0.09 |
+| trim, detector at the strobe (codes) | 0.01 | 0.02 | 0.03 | 0.14 |
+| trim, detector gain (mV/deg) | 5.6 | **4.5** | **4.8** | 6.3 |
+| trim, step near mid (deg) | **0.55** | **0.93** | **0.67** | **0.62** |
+| trim, frequency (GHz) | 5.48 to 5.49 | 5.68 to 5.70 | 5.67 to 5.68 | 5.24 to 5.26 |
+
+Misses, listed in `signoff/pending`:
+
+- At ss_hot_bcs bias_ok rises and then falls again within the 2.2 us record, with the reference
+  current in its window, so the SAR would stay in reset and never calibrate. The supply detector
+  of bias_gen is the suspect; it is not mended.
+- At ff_hot_wcs the dac_step bench runs at 5.062 GHz in band 3 and prints no figure. The block
+  works (startup and trim there are in order); the bench's band setting is too low for wcs
+  capacitors.
+- The step near mid and the detector gain miss as at the sign-off corners.
