@@ -151,7 +151,7 @@ The whole run took 58.7 minutes (04:53 to 05:52). The rows of nuthatch_lo took 5
 (3059 s) with the chains as the longest path, then the faults 7.5 minutes; qvco_core ended
 OPEN after about 5 minutes beside it. The run failed on one item: the dac_select_tied fault moved
 the trim bench at ss_cold to 5.135 GHz, under the band, so the bench printed no figure and the
-fault counted as no catch. The trim bench now runs in band 2 (5.3 to 5.4 GHz).
+fault counted as no catch. The trim bench now runs in band 2 (5.42 to 5.49 GHz).
 
 The CI run of commit d7684fe (the trim bench in band 2) ended green in 77.7 minutes (05:54 to
 07:12), with the row phase at 68 minutes (4090 s) and the faults at 9.3 minutes. That run shared

@@ -433,10 +433,10 @@ C {lab_pin.sym} 880 5580 0 0 {name=l266 lab=qgate}
 C {lab_pin.sym} 920 5610 0 1 {name=l267 lab=sup_ref}
 C {lab_pin.sym} 920 5580 0 1 {name=l268 lab=vdd}
 T {flat part, about 0.5 uA} 950 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 5580 0 0 {name=RSUP w=0.5e-6 l=382u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 5580 0 0 {name=RSUP w=0.5e-6 l=355u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 5550 0 1 {name=l269 lab=sup_ref}
 C {lab_pin.sym} 1800 5610 0 1 {name=l270 lab=vss}
-T {threshold 1.0 to 1.12 V over process and temperature} 1850 5520 0 0 0.15 0.15 {}
+T {threshold 0.92 to 1.10 V over corners and crossings, under the 1.14 V minimum} 1850 5520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 5580 0 0 {name=MSC l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 5550 0 1 {name=l271 lab=vdd}
 C {lab_pin.sym} 2680 5580 0 0 {name=l272 lab=sup_ref}

@@ -11,7 +11,8 @@ ps = 0 on the others. The varactors have source and drain on one net (a centre n
 so on each centre node one device carries the node's 30.8 um2 and 245 um and seven carry 0. The
 kit's sg13_lv subcircuits read as = 0 as "not given" and compute default source and drain
 areas, so those seven devices get a second junction each, about 35% more junction capacitance on
-every centre node. Hand runs of the core bench with the extracted netlist (scratch decks, not
+every centre node. The same case (source and drain tied, one device left with zero area) is an
+open report on Magic's issue tracker, "Unexpected extraction". Hand runs of the core bench with the extracted netlist (scratch decks, not
 kept) showed the cause: at ss_hot the figure was 4.9 degrees with the netlist as extracted (trim
 inputs at 0.2 and 0.5 V, vtune at 0), 14.0 with as and ps set equal to ad and pd on the 64 such
 devices, 17.3 with that and no wiring capacitance, and 17.4 for the schematic without wire loads.
