@@ -100,7 +100,7 @@ xb vdd_b 0 en_b ok_b loaded
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(v.xa.vsupply) i(v.xa.vcore) i(v.xa.vbuf) i(v.xa.vload) i(v.xa.vpre) v(ok_a)
+save i(v.xa.vsupply) i(v.xa.vcore) i(v.xa.vbuf) i(v.xa.vload) i(v.xa.vpre) v(ok_a) v(ok_b) v(vdd_b)
 + i(v.xb.vcore) i(v.xb.vbuf) i(v.xb.vload) i(v.xb.vpre)
 tran 0.1n $&tstop 0 5n
 
@@ -147,5 +147,13 @@ if okend_a gt 0.5*vdd
 end
 let current_ua = 1e6 * supply_a
 print current_ua
+
+* SUPPLY DETECTOR
+* The supply at which bias_ok last rises during the ramp of record (b): the
+* detector's threshold, which must stay under the 1.14 V minimum supply.
+meas tran tok_b when v(ok_b)=0.5 rise=last
+meas tran okvdd_b find v(vdd_b) at=tok_b
+let ok_threshold_v = okvdd_b
+print ok_threshold_v
 .endc
 .end
