@@ -1,18 +1,20 @@
 dac_step: trim_dac code steps 32 to 48 and 48 to 40 into the oscillating core
-* The core starts at code 32 in band 3; the code moves to 48 at 60 ns and to
-* 40 at 90 ns. The DAC outputs are recorded.
+* The core starts at code 32 in band 2 with vtune at 0, as the trim bench (band 3
+* falls under the band at ff, 85 C with wcs capacitors); the code moves to 48 at
+* 60 ns and to 40 at 90 ns. The DAC outputs are recorded.
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
 ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd})
 ren en_drive en 1k
-vtp vtp_drive 0 0.7
+vtp vtp_drive 0 0.6
 rtp vtp_drive vtune_p 1k
-vtn vtn_drive 0 0.5
+vtn vtn_drive 0 0.6
 rtn vtn_drive vtune_n 1k
-vband band_drive 0 {vdd}
-xband0 band0 band_drive vdd 0 sg13g2_buf_1
-xband1 band1 band_drive vdd 0 sg13g2_buf_1
+vb1 band1_drive 0 {vdd}
+vb0 band0_drive 0 0
+xband1 band1 band1_drive vdd 0 sg13g2_buf_1
+xband0 band0 band0_drive vdd 0 sg13g2_buf_1
 
 * TRIM CODE 32, 48, 40
 vseg6 seg6_n 0 pwl(0 {vdd} 60n {vdd} 60.1n 0 90n 0 90.1n {vdd})

@@ -1,5 +1,5 @@
 trim: phase, amplitude and detector against the trim code, at the bottom of the band
-* Band 2 with vtune at 0, 5.3 to 5.4 GHz at every corner. Band 3 tops out near
+* Band 2 with vtune at 0, 5.42 to 5.49 GHz at the four corners. Band 3 tops out near
 * 5.2 GHz at ss_cold, too close to the band edge for a bench that must stay in it.
 * Codes held in turn (ns): 32 from 0, 48 from 50, 31 from 95, 33 from 115,
 * 16 from 135, 0 from 155, 63 from 175 to 195. The move from 32 to 48 is the

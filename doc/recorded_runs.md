@@ -40,10 +40,10 @@ command.
 | Bench, figure | ff_hot_low | ss_cold_bcs | ss_hot_bcs | ff_hot_wcs |
 |---|---|---|---|---|
 | bias, start-up (ns) | 10.2 | 8.1 | 12.7 | 9.5 |
-| bias, bias_ok at the end | high | high | **low** | high |
+| bias, bias_ok at the end | high | high | **low** (high after the fix) | high |
 | bias, supply current (uA) | 451 | 630 | 531 | 395 |
 | comparator_check, resolves / delay (ns) | 1 / 0.38 | 1 / 0.67 | 1 / 0.64 | 1 / 0.32 |
-| dac_step, settling (ns) | 7.8 | 8.0 | 7.9 | **no figure: 5.062 GHz** |
+| dac_step, settling (ns) | 7.8 | 8.0 | 7.9 | **no figure: 5.062 GHz** (8.83 at 5.24 GHz in band 2) |
 | startup, t90 (ns) | 19.9 | 19.1 | 28.6 | 21.4 |
 | tune, range (GHz) | 4.888 to 6.303 | 5.114 to 6.413 | 5.076 to 6.414 | 4.697 to 6.164 |
 | trim, codes 0 / 63 (deg) | 77.4 / 102.4 | 73.1 / 106.7 | 77.2 / 102.6 | 74.5 / 105.0 |
@@ -53,12 +53,17 @@ command.
 | trim, step near mid (deg) | **0.55** | **0.93** | **0.67** | **0.62** |
 | trim, frequency (GHz) | 5.48 to 5.49 | 5.68 to 5.70 | 5.67 to 5.68 | 5.24 to 5.26 |
 
-Misses, listed in `signoff/pending`:
+Misses (those still open are listed in `signoff/pending`):
 
-- At ss_hot_bcs bias_ok rises and then falls again within the 2.2 us record, with the reference
-  current in its window, so the SAR would stay in reset and never calibrate. The supply detector
-  of bias_gen is the suspect; it is not mended.
-- At ff_hot_wcs the dac_step bench runs at 5.062 GHz in band 3 and prints no figure. The block
-  works (startup and trim there are in order); the bench's band setting is too low for wcs
-  capacitors.
+- At ss_hot_bcs bias_ok rose and then fell again within the 2.2 us record, with the reference
+  current in its window, so the SAR would have stayed in reset and never calibrated. The supply
+  detector of bias_gen tripped at 1.171 V there; it was mended (design note "Supply detector
+  trips above the minimum supply when hot"), and the bias bench rerun at the four crossings with
+  `signoff sim` on the mended bias_gen (commit of that note) ends with bias_ok high at all four,
+  with the threshold at 1.100 V at ss_hot_bcs.
+- At ff_hot_wcs the dac_step bench ran at 5.062 GHz in band 3 and printed no figure. The block
+  works (startup and trim there are in order); the bench's band setting was too low for wcs
+  capacitors. The bench now runs in band 2 with vtune at 0, as the trim bench; `signoff sim` of
+  it at ff_hot_wcs then gives 5.24 GHz and 8.83 ns of settling, and at tt 5.46 GHz and 7.49 ns
+  (runs before the CI run of the final commit).
 - The step near mid and the detector gain miss as at the sign-off corners.
