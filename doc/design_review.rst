@@ -155,7 +155,7 @@ configurations) unless the row names another run.
    * - Q2
      - Every bench ran above the band (6.1 to 6.3 GHz); Q1 and Q3 were invisible there.
      - serious
-     - trim runs in band 2 near 5.35 GHz, startup and dac_step in band 3 near 5.2 GHz; the chain
+     - trim and dac_step run in band 2 near 5.45 GHz, startup in band 3 near 5.25 GHz; the chain
        calibrates in band 1 near 5.7 GHz, then moves to band 3 and recalibrates. Each post prints the frequency it
        measured and prints no figure outside 5.15 to 5.825 GHz (the chain's calibrations also
        in their halves).
