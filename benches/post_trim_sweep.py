@@ -5,7 +5,7 @@ from post_common import MeasurementError, check_band, check_record, fail, figure
 from measurement import frequency, imbalance_db, iq_phase_deg, sine_fit, worst
 
 T_ENABLE = 10.05e-9
-T_FIRST = 60e-9  # end of code 0
+T_FIRST = 120e-9  # end of code 0
 HOLD = 15e-9
 PHASE_WINDOW = 6e-9
 MID = range(17, 49)  # upper codes of the steps from 16 to 48

@@ -1,6 +1,7 @@
 trim_sweep: phase and amplitude at all 64 trim codes, at the bottom of the band
-* Band 3 with vtune_p - vtune_n = +0.2 V, as the trim bench. Code 0 from 0 to 60 ns,
-* then codes 1 to 63 in turn, 15 ns each; the record ends at 1005 ns.
+* Band 3 with vtune_p - vtune_n = +0.2 V. Code 0 from 0 to 120 ns, long enough
+* for the start-up to settle (the LO amplitude is still rising 50 ns after enable
+* at ss_hot), then codes 1 to 63 in turn, 15 ns each; the record ends at 1065 ns.
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
@@ -18,22 +19,22 @@ xband1 band1 band_drive vdd 0 sg13g2_buf_1
 * Complement drives into inverters, as from sar_cal_cosim. Segment s is
 * selected for codes 8s to 8s + 7, fine line f for each code whose three low
 * bits are f.
-vseg0 seg0_n 0 pulse(0 {vdd} 165n 0.1n 0.1n 10u 20u)
-vseg1 seg1_n 0 pulse({vdd} 0 165n 0.1n 0.1n 119.9n 20u)
-vseg2 seg2_n 0 pulse({vdd} 0 285n 0.1n 0.1n 119.9n 20u)
-vseg3 seg3_n 0 pulse({vdd} 0 405n 0.1n 0.1n 119.9n 20u)
-vseg4 seg4_n 0 pulse({vdd} 0 525n 0.1n 0.1n 119.9n 20u)
-vseg5 seg5_n 0 pulse({vdd} 0 645n 0.1n 0.1n 119.9n 20u)
-vseg6 seg6_n 0 pulse({vdd} 0 765n 0.1n 0.1n 119.9n 20u)
-vseg7 seg7_n 0 pulse({vdd} 0 885n 0.1n 0.1n 119.9n 20u)
-vfine0 fine0_n 0 pulse(0 {vdd} 60n 0.1n 0.1n 104.9n 120n)
-vfine1 fine1_n 0 pulse({vdd} 0 60n 0.1n 0.1n 14.9n 120n)
-vfine2 fine2_n 0 pulse({vdd} 0 75n 0.1n 0.1n 14.9n 120n)
-vfine3 fine3_n 0 pulse({vdd} 0 90n 0.1n 0.1n 14.9n 120n)
-vfine4 fine4_n 0 pulse({vdd} 0 105n 0.1n 0.1n 14.9n 120n)
-vfine5 fine5_n 0 pulse({vdd} 0 120n 0.1n 0.1n 14.9n 120n)
-vfine6 fine6_n 0 pulse({vdd} 0 135n 0.1n 0.1n 14.9n 120n)
-vfine7 fine7_n 0 pulse({vdd} 0 150n 0.1n 0.1n 14.9n 120n)
+vseg0 seg0_n 0 pulse(0 {vdd} 225n 0.1n 0.1n 10u 20u)
+vseg1 seg1_n 0 pulse({vdd} 0 225n 0.1n 0.1n 119.9n 20u)
+vseg2 seg2_n 0 pulse({vdd} 0 345n 0.1n 0.1n 119.9n 20u)
+vseg3 seg3_n 0 pulse({vdd} 0 465n 0.1n 0.1n 119.9n 20u)
+vseg4 seg4_n 0 pulse({vdd} 0 585n 0.1n 0.1n 119.9n 20u)
+vseg5 seg5_n 0 pulse({vdd} 0 705n 0.1n 0.1n 119.9n 20u)
+vseg6 seg6_n 0 pulse({vdd} 0 825n 0.1n 0.1n 119.9n 20u)
+vseg7 seg7_n 0 pulse({vdd} 0 945n 0.1n 0.1n 119.9n 20u)
+vfine0 fine0_n 0 pulse(0 {vdd} 120n 0.1n 0.1n 104.9n 120n)
+vfine1 fine1_n 0 pulse({vdd} 0 120n 0.1n 0.1n 14.9n 120n)
+vfine2 fine2_n 0 pulse({vdd} 0 135n 0.1n 0.1n 14.9n 120n)
+vfine3 fine3_n 0 pulse({vdd} 0 150n 0.1n 0.1n 14.9n 120n)
+vfine4 fine4_n 0 pulse({vdd} 0 165n 0.1n 0.1n 14.9n 120n)
+vfine5 fine5_n 0 pulse({vdd} 0 180n 0.1n 0.1n 14.9n 120n)
+vfine6 fine6_n 0 pulse({vdd} 0 195n 0.1n 0.1n 14.9n 120n)
+vfine7 fine7_n 0 pulse({vdd} 0 210n 0.1n 0.1n 14.9n 120n)
 xseg7 seg7 seg7_n vdd 0 sg13g2_inv_4
 xseg6 seg6 seg6_n vdd 0 sg13g2_inv_4
 xseg5 seg5 seg5_n vdd 0 sg13g2_inv_4
@@ -78,7 +79,7 @@ inoise_q q_p q_n dc 0 trrandom(2 100p 0 0.41u 0)
 
 .control
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n)
-tran 5p 1005n 0 5p
+tran 5p 1065n 0 5p
 let lo_i = v(lo_i_p)-v(lo_i_n)
 let lo_q = v(lo_q_p)-v(lo_q_n)
 set wr_singlescale
