@@ -5,7 +5,7 @@ The plan was reviewed twice before design work and once after the first build. T
 found R1 to R12, the second S1 to S3, the review of the first build (commit c261d12) Q1 to Q8. This table keeps, for each finding, the failing case, its severity, the fix or the
 reason for none, and the test or run that would fail if the fault came back. "Now" marks a
 finding whose test runs in CI today; "later" one whose test comes with a part that is not built
-yet (the calibration model, the logic testbench and flow, the drawn core), each of which stands in
+yet (the calibration model, the logic testbench and flow), each of which stands in
 ``signoff/pending``. Figures are from the CI run of commit d7684fe (``signoff run`` on both
 configurations) unless the row names another run.
 
@@ -167,8 +167,8 @@ configurations) unless the row names another run.
      - Cause: the trim moves the coupling strength, the cores' amplitudes part and the buffers
        did not limit (design note "Amplitude imbalance at the bottom of the band"). Buffer input
        MIMs of 0.6 pF and 60% more core current.
-     - amp_imbalance at the four corners in band 3, amp_imbalance_mismatch over ten samples;
-       ``make trim-sweep`` over all 64 codes.
+     - amp_imbalance at the four corners in the trim bench (band 2, every code it visits),
+       amp_imbalance_mismatch over ten samples; ``make trim-sweep`` over all 64 codes in band 3.
      - now, recorded run
    * - Q4
      - R-2R ladders in place of the specified resistor string, steps of 0.44 to 1.94 LSB, the
