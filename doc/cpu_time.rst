@@ -8,7 +8,8 @@ order of the rows, the longest first, and the planted faults run after every row
 Schedule
 --------
 
-Written before the full CI run of the circuit with the string DAC, from ``signoff sim`` runs of
+Written before the full CI run of the circuit with the string DAC, and kept for the later runs,
+whose benches have the same records and counts, from ``signoff sim`` runs of
 each bench on that circuit with eight to ten runs sharing the 8 cores, so each minute is close
 to the CPU time of one run under CI's load.
 

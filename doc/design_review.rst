@@ -125,15 +125,16 @@ configurations) unless the row names another run.
    * - S2
      - en tied high during a slow supply ramp: calibration ends below the minimum supply.
      - serious
-     - ``bias_ok`` also needs the supply above a detector threshold between 1.0 and 1.12 V.
-     - bias bench supply ramp (start-up only); ``make chain-ramp`` (``signoff sim`` at tt on the
-       files of commit 4d1c37f), a recorded run of the whole chain with en tied high through the 2 us ramp: ``bias_ok`` at 1.05 V, the first
-       strobe at 1.12 V, ``cal_done`` at full supply, 0.34 degree after calibration and the same
-       final code (49) as the chain bench. The detector thresholds at the other corners are from
-       hand runs of bias_gen outside CI (1.04, 1.08 and 1.02 V at tt, ss_cold and ff_hot, on a
-       10 us ramp). The chain run is outside CI for its 54 CPU-minutes and listed in
-       ``signoff/pending``.
-     - recorded run (tt)
+     - ``bias_ok`` also needs the supply above a detector threshold. The crossings showed the
+       threshold at 1.171 V at ss, 85 C with bcs passives (bias_ok low at 1.14 V, no
+       calibration); RSUP from 382 to 355 um puts it at 0.92 to 1.10 V over the corners and
+       crossings (design note "Supply detector trips above the minimum supply when hot").
+     - bias bench supply ramp, which prints the threshold (ok_threshold_v) at every corner;
+       ``make chain-ramp`` on commit 6e3ba5e, the whole chain with en tied high through the
+       2 us ramp at the four corners: ``bias_ok`` at 0.96 to 1.06 V, the first strobe at 1.04
+       to 1.13 V, 0.19 to 0.91 degree after calibration (``doc/recorded_runs.md``). Outside CI
+       for its 75 CPU-minutes a corner and listed in ``signoff/pending``.
+     - now (bias bench), recorded run (chain ramp)
    * - S3
      - tune and trim benches without bias_gen judge the binding rows on ideal bias.
      - moderate

@@ -70,3 +70,26 @@ Misses (those still open are listed in `signoff/pending`):
   it at ff_hot_wcs then gives 5.24 GHz and 8.83 ns of settling, and at tt 5.46 GHz and 7.49 ns
   (runs before the CI run of the final commit).
 - The step near mid and the detector gain miss as at the sign-off corners.
+
+## Chain through a supply ramp
+
+`make chain-ramp` on commit 6e3ba5e (the supply detector mended): the whole chain with en tied
+high while the supply ramps from 0 to the corner's vdd in 2 us, band 1 with vtune at -0.2 V as
+the chain's first calibration; the phase is read from 20 ns after `cal_done` to the end of the
+record. About 75 CPU-minutes a corner.
+
+| Corner | Supply at bias_ok (V) | Supply at the first strobe (V) | Supply at cal_done (V) | cal_done (ns) | Final code | Frequency (GHz) | Phase error after (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.991 | 1.059 | 1.197 | 1995 | 39 | 5.669 | 0.393 |
+| ss_cold | 1.040 | 1.109 | 1.140 | 2175 | 38 | 5.742 | 0.909 |
+| ss_hot | 1.065 | 1.132 | 1.140 | 2215 | 44 | 5.700 | 0.219 |
+| ff_hot | 0.958 | 1.037 | 1.181 | 1875 | 41 | 5.562 | 0.191 |
+
+- Every corner calibrates to within the 1.5 degree of the main rows, in the band, with errors
+  close to those of the chain bench's first calibration at a steady supply (main_typical and
+  main_corners, CI run of the final commit).
+- The first decisions fall on a supply still under the 1.14 V minimum (down to 1.04 V at ff_hot)
+  and `cal_done` rises before the supply has reached 1.14 V at tt and ff_hot, whose final supply
+  is higher; the phase after the ramp stays in the limit, so the MSB decisions taken low hold.
+  Only these four ramps were run: a slower ramp, which would put the whole search under the
+  minimum supply, was not.
