@@ -68,7 +68,7 @@ configurations) unless the row names another run.
        by en low or ``bias_ok`` low and released through two flops.
      - Icarus reset test (en high from time zero, ``bias_ok`` late); bias bench supply ramp;
        ``make chain-ramp``, the chain through a supply ramp (see S2).
-     - now (reset test, bias ramp), recorded run at tt (chain ramp)
+     - now (reset test, bias ramp), recorded run at the four corners (chain ramp)
    * - R7
      - A block that never starts passes both start-up rows.
      - serious
