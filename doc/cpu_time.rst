@@ -159,3 +159,61 @@ The CI run of commit d7684fe (the trim bench in band 2) ended green in 77.7 minu
 the 8 cores with the recorded crossing runs (four more ngspice runs until about 06:45) and, from
 06:52, with the four chain-ramp runs, so its times are not a measure of CI on its own machine;
 its chains took about 60 minutes each instead of 42 to 51.
+
+The CI run of commit b86b388 (the final circuit: supply detector mended, dac_step in band 2)
+ended green in 43.4 minutes (10:34 to 11:17, 2606 s) on a quiet machine, ``.ci/run`` on a clean
+clone with an empty HOME. The rows of nuthatch_lo took 38 minutes (2280 s), the faults
+5.3 minutes (317 s); qvco_core ended OPEN beside it in about 3 minutes. Wall time of each run
+from its folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - chain
+     - 38.1 min
+     - 35.3 min
+     - 31.9 min
+     - 37.7 min
+   * - trim
+     - 6.5 min (samples 5.2 to 5.4)
+     - 6.4 min
+     - 6.1 min
+     - 6.6 min
+   * - startup
+     - 5.5 min
+     - 5.3 min
+     - 5.2 min
+     - 5.6 min
+   * - tune
+     - 4.5 min
+     - 4.5 min
+     - 4.2 min
+     - 4.7 min
+   * - dac_step
+     - 2.5 min
+     - 2.4 min
+     - 2.4 min
+     - 2.6 min
+   * - bias, comparator_check, dac
+     - under 0.2 min each
+     -
+     -
+     -
+   * - fault dac_select_tied (trim)
+     - 5.3 min (the four corners side by side)
+     -
+     -
+     -
+   * - fault bias_startup_branch_removed (bias)
+     - 0.1 min
+     -
+     -
+     -
+
+Each run was about 25% shorter than in the run of commit 2237edf with the same records and
+counts; the schedule's minutes, taken with ten runs on the 8 cores, are kept as the budget.

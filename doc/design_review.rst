@@ -6,7 +6,7 @@ found R1 to R12, the second S1 to S3, the review of the first build (commit c261
 reason for none, and the test or run that would fail if the fault came back. "Now" marks a
 finding whose test runs in CI today; "later" one whose test comes with a part that is not built
 yet (the calibration model, the logic testbench and flow), each of which stands in
-``signoff/pending``. Figures are from the CI run of commit d7684fe (``signoff run`` on both
+``signoff/pending``. Figures are from the CI run of commit b86b388 (``signoff run`` on both
 configurations) unless the row names another run.
 
 .. list-table::

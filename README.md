@@ -26,8 +26,8 @@ quadrature phase detector on the mixer-gate nodes reads zero, and then raises `c
 
 ## Results
 
-Figures are from the CI run of commit d7684fe (`.ci/run` on a clean clone, `signoff run` on both
-configurations). The worst of the four corners is given; "tt, 10 samples" is the fixed-seed
+Figures are from the CI run of commit b86b388 (`.ci/run` on a clean clone, `signoff run` on both
+configurations, 43.4 minutes). The worst of the four corners is given; "tt, 10 samples" is the fixed-seed
 mismatch run. Every row of `signoff/nuthatch_lo.toml` is judged on the schematic (every block as
 transistors, with estimated wire loads); the drawn core is judged in `signoff/qvco_core.toml` on
 its extracted netlist. The verdicts are `SIGNOFF OPEN` for both: every failing item stands in
@@ -44,16 +44,16 @@ tied high, a coupling drain on the wrong tank node in the layout) were caught.
 | bias_startup, enable and supply ramp | at most 50 ns | 13.4 ns | ss_hot | schematic |
 | amp_imbalance, over the trim codes | at most 0.5 dB | 0.335 dB | ss_hot | schematic |
 | amp_imbalance_mismatch | at most 0.5 dB | 0.147 dB | tt, 10 samples | schematic |
-| main_typical, phase error after calibration | at most 1.5 deg | 0.390 deg | tt | schematic |
-| main_corners, phase error after calibration | at most 1.5 deg | 0.909 deg | ss_cold | schematic |
-| phase_before_trim, with the 12 fF chain skew | reported | 5.36 to 7.86 deg | ss_hot | schematic |
+| main_typical, phase error after calibration | at most 1.5 deg | 0.389 deg | tt | schematic |
+| main_corners, phase error after calibration | at most 1.5 deg | 0.908 deg | ss_cold | schematic |
+| phase_before_trim, with the 12 fF chain skew | reported | 5.37 to 7.87 deg | ss_hot | schematic |
 | cal_done_time, enable to cal_done | at most 500 ns | 365.2 ns | ss_hot | schematic |
 | power, calibration running | at most 30 mW | 24.24 mW | tt | schematic |
-| core_trim_span, drawn core alone | at least 6 deg | 0.03 deg (11.7 at tt) | ss_hot | extracted layout, open (tool) |
+| core_trim_span, drawn core alone | at least 6 deg | 0.025 deg (11.7 at tt) | ss_hot | extracted layout, open (tool) |
 | residual_phase, residual_phase_mismatch, model_agreement | | not built (calmodel) | | pending |
 | logic rows (sar_bench, sar_flow) | | not built | | pending |
 
-The trim bench runs in band 2 at 5.42 to 5.49 GHz, the startup and dac_step benches in band 3 at
+The trim and dac_step benches run in band 2 at 5.42 to 5.49 GHz, the startup bench in band 3 at
 5.20 to 5.33 GHz, and the chain calibrates at 5.56 to 5.74 GHz, moves to 5.20 to 5.30 GHz and
 calibrates again; each bench prints the frequency it measured and no figure outside the band.
 
@@ -63,13 +63,13 @@ The project's own rows, in the same run:
 |---|---|---|---|
 | recal_phase, after the channel move and a 20 ns en low pulse | at most 1.5 deg | 0.382 deg | tt |
 | recal_lo_amp, LO through the en pulse | at least 0.5 V | 0.785 V | ss_hot |
-| recal_phase_moved, first code after the channel move | reported | 1.011 deg | ss_cold |
+| recal_phase_moved, first code after the channel move | reported | 1.013 deg | ss_cold |
 | detector_settling, at the strobe after a 16-code move | at most 0.25 code | 0.112 code | ss_cold |
 | detector_gain, settled | at least 5 mV/deg | 4.18 mV/deg | ss_cold, open |
 | trim_step_mid, codes 31 to 33 | at most 0.4 deg | 0.955 deg | ss_cold, open |
 | trim_monotonic | 1 | 1 | every corner |
 | dac_step_largest, dac_step_smallest | 0.75 to 1.25 LSB | 0.9998 to 1.000 LSB | every corner |
-| dac_settling, DAC outputs into the core | at most 1 ns | 9.47 ns | ss_hot, open |
+| dac_settling, DAC outputs into the core | at most 1 ns | 9.27 ns | ss_hot, open |
 | comparator_resolves, 1 mV of either sign | at least 1 | 1 | every corner |
 | comparator_delay, strobe to decision | at most 10 ns | 0.67 ns | ss_cold |
 
