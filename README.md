@@ -54,7 +54,7 @@ tied high, a coupling drain on the wrong tank node in the layout) were caught.
 | logic rows (sar_bench, sar_flow) | | not built | | pending |
 
 The trim and dac_step benches run in band 2 at 5.42 to 5.49 GHz, the startup bench in band 3 at
-5.20 to 5.33 GHz, and the chain calibrates at 5.56 to 5.74 GHz, moves to 5.20 to 5.30 GHz and
+5.24 to 5.32 GHz, and the chain calibrates at 5.56 to 5.74 GHz, moves to 5.20 to 5.30 GHz and
 calibrates again; each bench prints the frequency it measured and no figure outside the band.
 
 The project's own rows, in the same run:

@@ -16,6 +16,7 @@ Fix: RSUP from 382 to 355 um. The same hand runs give 0.988 V at tt, 1.037 ss_co
 ss_hot, 0.955 ff_hot, 1.057 and 1.098 at the ss crossings and 0.921 at ff, 85 C, wcs: at least
 42 mV under the minimum supply everywhere. The bias bench now prints the threshold it sees on
 its supply ramp (ok_threshold_v; 0.991 V at tt, 1.065 at ss_hot and 1.100 at the ss, 85 C, bcs
-crossing, `signoff sim` runs before the CI run). The spread of about 180 mV is that of a
+crossing, `signoff sim` runs of the bias bench on commit 5e970a8; the CI run of commit b86b388
+gives the same 0.991 V at tt and 1.065 V at ss_hot). The spread of about 180 mV is that of a
 threshold-referenced detector; the lower end puts the first decision of a calibration during a
 slow supply ramp at a lower supply, which `make chain-ramp` judges.

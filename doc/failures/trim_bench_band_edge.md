@@ -9,6 +9,10 @@ it must outside the band, and the fault counted as no catch.
 
 Fix: the trim bench runs in band 2 with vtune at 0, near the middle of that band's range at every
 corner (5.11 to 5.57 GHz at tt, 5.15 to 5.50 at ss_cold in the same CI run's tune bench), which
-is still the lower part of the U-NII band. startup, dac_step and the chain's second
-calibration stay in band 3 at +0.2 V, where nothing pulls the trim to its ends; the crossing with
-wcs capacitors at ff, 1.26 V, 85 C (recorded runs) puts dac_step at 5.06 GHz, outside the band.
+is still the lower part of the U-NII band. startup and the chain's second calibration stay in
+band 3 at +0.2 V, where nothing pulls the trim to its ends.
+
+The same edge caught the dac_step bench: `make crossings` (commit 2237edf) ran it in band 3 at
+5.062 GHz at ff, 1.26 V, 85 C with wcs capacitors, and it printed no figure. It now runs in band 2
+with vtune at 0, as the trim bench: 5.24 GHz there (`signoff sim` on commit 4a7848f) and 5.42 to
+5.47 GHz at the four corners (CI run of commit b86b388).
