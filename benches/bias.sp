@@ -152,8 +152,7 @@ print current_ua
 * The supply at which bias_ok last rises during the ramp of record (b): the
 * detector's threshold, which must stay under the 1.14 V minimum supply.
 meas tran tok_b when v(ok_b)=0.5 rise=last
-meas tran okvdd_b find v(vdd_b) at=tok_b
-let ok_threshold_v = okvdd_b
+meas tran ok_threshold_v find v(vdd_b) at=tok_b
 print ok_threshold_v
 .endc
 .end

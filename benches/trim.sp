@@ -1,4 +1,4 @@
-trim: phase, amplitude and detector against the trim code, at the bottom of the band
+trim: phase, amplitude and detector against the trim code, in the lower half of the band
 * Band 2 with vtune at 0, 5.42 to 5.49 GHz at the four corners. Band 3 tops out near
 * 5.2 GHz at ss_cold, too close to the band edge for a bench that must stay in it.
 * Codes held in turn (ns): 32 from 0, 48 from 50, 31 from 95, 33 from 115,
