@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all setup netlists sim main test signoff dac-step trim-sweep chain-ramp crossings clean
 
-all: netlists logic layout
+all: netlists logic model layout
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -30,6 +30,8 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
 include mk/logic.mk
+include mk/flow.mk
+include mk/model.mk
 include mk/layout.mk
 
 sim: all

@@ -3,14 +3,14 @@ import numpy as np
 from post_common import MeasurementError, check_band, check_record, fail, figure, load, window
 from measurement import frequency, imbalance_db, iq_phase_deg, sine_fit, worst
 
-T_ENABLE = 10.05e-9
+T_ENABLE = 2.05e-9
 PHASE_WINDOW = 6e-9
 DETECTOR_WINDOW = 2e-9
 
 # code, end of its segment (s)
-SEGMENTS = [(32, 50e-9), (48, 95e-9), (31, 115e-9), (33, 135e-9), (16, 155e-9), (0, 175e-9),
-            (63, 195e-9)]
-T_MOVE = 50e-9  # 32 to 48
+SEGMENTS = [(32, 45e-9), (48, 80e-9), (31, 97e-9), (33, 114e-9), (16, 131e-9), (0, 148e-9),
+            (63, 165e-9)]
+T_MOVE = 45e-9  # 32 to 48
 T_STROBE = T_MOVE + 30e-9
 STROBE_WINDOW = 1e-9  # about five LO periods, to average the detector ripple
 

@@ -1,13 +1,13 @@
 trim: phase, amplitude and detector against the trim code, in the lower half of the band
 * Band 2 with vtune at 0, 5.42 to 5.49 GHz at the four corners. Band 3 tops out near
 * 5.2 GHz at ss_cold, too close to the band edge for a bench that must stay in it.
-* Codes held in turn (ns): 32 from 0, 48 from 50, 31 from 95, 33 from 115,
-* 16 from 135, 0 from 155, 63 from 175 to 195. The move from 32 to 48 is the
-* SAR's first 16-code step; the detector is read at its strobe, 30 ns later.
+* en rises at 2 ns. Codes held in turn (ns): 32 from 0, 48 from 45, 31 from 80,
+* 33 from 97, 16 from 114, 0 from 131, 63 from 148 to 165. The move from 32 to 48
+* is the SAR's first 16-code step; the detector is read at its strobe, 30 ns later.
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
-ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd})
+ven en_drive 0 pwl(0 0 2n 0 2.1n {vdd})
 ren en_drive en 1k
 vtp vtp_drive 0 0.6
 rtp vtp_drive vtune_p 1k
@@ -21,15 +21,15 @@ xband0 band0 band0_drive vdd 0 sg13g2_buf_1
 * TRIM CODE SEQUENCE
 * Complement drives into inverters, as from sar_cal_cosim. Selects that no
 * code of the sequence uses are tied low.
-vseg7 seg7_n 0 pwl(0 {vdd} 175n {vdd} 175.1n 0)
-vseg6 seg6_n 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 95n 0 95.1n {vdd})
-vseg4 seg4_n 0 pwl(0 0 50n 0 50.1n {vdd} 115n {vdd} 115.1n 0 135n 0 135.1n {vdd})
-vseg3 seg3_n 0 pwl(0 {vdd} 95n {vdd} 95.1n 0 115n 0 115.1n {vdd})
-vseg2 seg2_n 0 pwl(0 {vdd} 135n {vdd} 135.1n 0 155n 0 155.1n {vdd})
-vseg0 seg0_n 0 pwl(0 {vdd} 155n {vdd} 155.1n 0 175n 0 175.1n {vdd})
-vfine7 fine7_n 0 pwl(0 {vdd} 95n {vdd} 95.1n 0 115n 0 115.1n {vdd} 175n {vdd} 175.1n 0)
-vfine1 fine1_n 0 pwl(0 {vdd} 115n {vdd} 115.1n 0 135n 0 135.1n {vdd})
-vfine0 fine0_n 0 pwl(0 0 95n 0 95.1n {vdd} 135n {vdd} 135.1n 0 175n 0 175.1n {vdd})
+vseg7 seg7_n 0 pwl(0 {vdd} 148n {vdd} 148.1n 0)
+vseg6 seg6_n 0 pwl(0 {vdd} 45n {vdd} 45.1n 0 80n 0 80.1n {vdd})
+vseg4 seg4_n 0 pwl(0 0 45n 0 45.1n {vdd} 97n {vdd} 97.1n 0 114n 0 114.1n {vdd})
+vseg3 seg3_n 0 pwl(0 {vdd} 80n {vdd} 80.1n 0 97n 0 97.1n {vdd})
+vseg2 seg2_n 0 pwl(0 {vdd} 114n {vdd} 114.1n 0 131n 0 131.1n {vdd})
+vseg0 seg0_n 0 pwl(0 {vdd} 131n {vdd} 131.1n 0 148n 0 148.1n {vdd})
+vfine7 fine7_n 0 pwl(0 {vdd} 80n {vdd} 80.1n 0 97n 0 97.1n {vdd} 148n {vdd} 148.1n 0)
+vfine1 fine1_n 0 pwl(0 {vdd} 97n {vdd} 97.1n 0 114n 0 114.1n {vdd})
+vfine0 fine0_n 0 pwl(0 0 80n 0 80.1n {vdd} 114n {vdd} 114.1n 0 148n 0 148.1n {vdd})
 xseg7 seg7 seg7_n vdd 0 sg13g2_inv_4
 xseg6 seg6 seg6_n vdd 0 sg13g2_inv_4
 xseg4 seg4 seg4_n vdd 0 sg13g2_inv_4
@@ -71,7 +71,7 @@ inoise_q q_p q_n dc 0 trrandom(2 100p 0 0.41u 0)
 
 .control
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(det_p) v(det_n)
-tran 5p 195n 0 5p
+tran 5p 165n 0 5p
 let lo_i = v(lo_i_p)-v(lo_i_n)
 let lo_q = v(lo_q_p)-v(lo_q_n)
 let det = v(det_p)-v(det_n)

@@ -8,10 +8,10 @@ order of the rows, the longest first, and the planted faults run after every row
 Schedule
 --------
 
-Written before the full CI run of the circuit with the string DAC, and kept for the later runs,
-whose benches have the same records and counts, from ``signoff sim`` runs of
-each bench on that circuit with eight to ten runs sharing the 8 cores, so each minute is close
-to the CPU time of one run under CI's load.
+Written before the full CI run of the circuit with the calibration model, the logic's bench and
+its flow. The minutes are from ``signoff sim`` runs of each bench with seven to eleven runs
+sharing the 8 cores (calmodel at the four corners on this tree, 5.3 to 6.0 minutes), or from the
+CI run of commit b86b388 for the benches that this change leaves alone.
 
 .. list-table::
    :header-rows: 1
@@ -24,68 +24,75 @@ to the CPU time of one run under CI's load.
    * - nuthatch_lo, chain
      - 840 ns, two calibrations, logic co-simulated
      - 4 corners
-     - 50
-     - 200
-   * - nuthatch_lo, trim
-     - 195 ns, seven codes
+     - 38
+     - 152
+   * - nuthatch_lo, calmodel
+     - 150 ns core run at eleven codes, comparator bisection (16 short runs), model fit, two
+       model runs
      - 4 corners and 10 samples at tt
-     - 8
-     - 112
+     - 6
+     - 84
+   * - nuthatch_lo, trim
+     - 165 ns, seven codes (195 ns until this run)
+     - 4 corners and 10 samples at tt
+     - 5
+     - 70
    * - nuthatch_lo, startup
      - .noise, then 130 ns
      - 4 corners
-     - 7
-     - 28
+     - 5.5
+     - 22
    * - nuthatch_lo, tune
      - 200 ns, eight segments
      - 4 corners
-     - 6
-     - 24
+     - 4.5
+     - 18
    * - nuthatch_lo, dac_step
      - 120 ns, core oscillating
      - 4 corners
-     - 3
-     - 12
-   * - nuthatch_lo, bias, comparator_check, dac
-     - DC sweep and short transients
-     - 4 corners each
+     - 2.5
+     - 10
+   * - nuthatch_lo, sar_flow
+     - stock flow of sar_cal on one thread, timing at two corners
+     - 1
+     - 2
+     - 2
+   * - nuthatch_lo, sar_bench, bias, comparator_check, dac
+     - Icarus, DC sweeps and short transients
+     - 1, then 4 corners each
      - under 0.3
      - 3
-   * - nuthatch_lo, fault bias_startup_branch_removed
-     - bias
+   * - nuthatch_lo, fault preamp_input_shrunk
+     - calmodel
      - 4 corners
+     - 6
+     - 24
+   * - nuthatch_lo, faults bias_startup_branch_removed, dac_select_tied, sar_trial_kept
+     - bias, dac, sar_bench
+     - 4 corners, 4 corners, 1
      - under 0.2
-     - 1
-   * - nuthatch_lo, fault dac_select_tied
-     - trim
-     - 4 corners
-     - 8
-     - 32
-   * - qvco_core, DRC, LVS and extraction
-     - KLayout deck on one thread, Magic and netgen
-     - 1
-     - 5
-     - 5
-   * - qvco_core, core
-     - 130 ns, two trim settings, extracted core
-     - 4 corners
-     - 4
-     - 16
-   * - qvco_core, fault layout_coupling_drain
-     - LVS
-     - 1
-     - 1
-     - 1
+     - 2
+   * - qvco_core, DRC, LVS, extraction, core bench and the layout fault
+     - as in the run of commit b86b388
+     - 
+     - 
+     - 19
 
-The total is about 435 CPU-minutes. On 8 cores the four chains hold four cores for about
-50 minutes from the start, while the other four take the remaining 200 or so CPU-minutes of rows
-in about 50 minutes; the trim fault then adds one wave of about 8 minutes. With about 4 minutes of
-set-up (packages, netlists, logic), the schedule gives about 62 minutes. The 60 minutes this CI
-must end within are not reached by that arithmetic: the chain alone takes 50 minutes, because the
-two calibrations need 840 ns of a deck of about 430 MOS devices at a 5 ps step, and the
-mismatch samples of trim (80 CPU-minutes) cannot move to a shorter bench, since the locked row
-names the trim figure. The specification aims at 30 minutes; ci_time stays in
-``signoff/pending`` with the measured time.
+The total is about 406 CPU-minutes. The four chains start first and hold four cores for about
+38 minutes. The other rows of both configurations come to about 230 CPU-minutes, of which about
+150 run on the other four cores beside the chains, and the remaining 80 on all eight cores
+after them, about 10 minutes. The preamp fault's four calmodel runs then take one wave of about
+6 minutes, side by side with the three short faults. With about 3 minutes of set-up (packages,
+netlists, the OSDI model, the logic), the schedule gives about 57 minutes, close to the 60
+minutes this CI must end within. Two changes keep it there. The trim bench enables at 2 ns and
+holds its later codes 17 ns instead of 20 (165 ns instead of 195, 4.3 to 4.7 minutes a run in
+``signoff sim`` with eight runs on the machine). Against the CI run of commit c63d676, those
+runs read the range ends within 0.15 degree (code 63, read 11 to 17 ns after the jump from
+code 0, comes out lower), the imbalance within 0.01 dB, the step near mid within 0.02 degree
+and the detector gain 0.04 to 0.14 mV/deg lower, at the four corners. The fault dac_select_tied moved from the trim bench to the DC
+sweep of the DAC (dac_step_largest), which catches it at once, so its four trim runs no longer
+join the last wave. The specification aims at 30 minutes; ci_time stays in ``signoff/pending`` with the
+measured time.
 
 Measured
 --------

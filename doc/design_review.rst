@@ -3,10 +3,9 @@ Design review findings
 
 The plan was reviewed twice before design work and once after the first build. The first review
 found R1 to R12, the second S1 to S3, the review of the first build (commit c261d12) Q1 to Q8. This table keeps, for each finding, the failing case, its severity, the fix or the
-reason for none, and the test or run that would fail if the fault came back. "Now" marks a
-finding whose test runs in CI today; "later" one whose test comes with a part that is not built
-yet (the calibration model, the logic testbench and flow), each of which stands in
-``signoff/pending``. Figures are from the CI run of commit b86b388 (``signoff run`` on both
+reason for none, and the test or run that would fail if the fault came back. "CI" marks a
+finding whose test runs in every CI run, "recorded run" one covered by a make target outside CI
+(``doc/recorded_runs.md``). Figures are from the CI run of commit b86b388 (``signoff run`` on both
 configurations) unless the row names another run.
 
 .. list-table::
@@ -26,14 +25,14 @@ configurations) unless the row names another run.
      - Fed LO through cap_cmim, channels and filter at 0.3 V (``vdet``), PMOS-input preamp.
      - trim bench row detector_gain (settled output between codes 0 and 63, at least 5 mV/deg)
        at every corner; main_corners.
-     - now
+     - CI
    * - R2
      - One-sided trim gives half the range.
      - serious
      - A second output, ``trim_q = tap(64 - code)``, from the same 65-tap string through its own
        selection switches.
      - trim_phase_low and trim_phase_high at every corner.
-     - now
+     - CI
    * - R3
      - Trim voltage was also the coupling-gate bias; coupling collapses at code 0.
      - serious
@@ -41,16 +40,17 @@ configurations) unless the row names another run.
        biased from ``vcpl``.
      - trim bench: codes 0, 16, 31, 32, 33, 48 and 63, ``monotonic``, amp_imbalance and
        amp_imbalance_mismatch.
-     - now
+     - CI
    * - R4
      - Per-instance length mismatch gives a pre-trim error beyond the trim range.
      - serious
      - MIM-dominated tank, varactors of L = 0.5 um in repeated instances (8 per tank node),
        repeated cross-coupled and coupling devices, and coupling pairs of 2 x 12 um, which bring
        the tank sensitivity to about 2 degrees per 5 fF.
-     - trim bench over the 10 mismatch samples prints ``phase_error_mid_deg``; calmodel's
-       error_before and residual_phase_mismatch.
-     - now (samples), later (calmodel)
+     - trim bench over the 10 mismatch samples prints ``phase_error_mid_deg``; calmodel over
+       the same ten samples prints error_before_deg (row model_before_trim) and holds
+       residual_phase_mismatch.
+     - CI
    * - R5
      - DAC tree too slow at ss_cold near mid code.
      - serious
@@ -60,7 +60,7 @@ configurations) unless the row names another run.
      - dac_step bench (codes 32 to 48 and 48 to 40 into the oscillating core) row dac_settling at
        every corner, over its 1 ns budget and listed in ``signoff/pending``; trim bench row
        detector_settling (the detector at the strobe after a 16-code move) at every corner.
-     - now
+     - CI
    * - R6
      - Calibration runs on a rising supply before the QVCO can oscillate.
      - serious
@@ -68,7 +68,7 @@ configurations) unless the row names another run.
        by en low or ``bias_ok`` low and released through two flops.
      - Icarus reset test (en high from time zero, ``bias_ok`` late); bias bench supply ramp;
        ``make chain-ramp``, the chain through a supply ramp (see S2).
-     - now (reset test, bias ramp), recorded run at the four corners (chain ramp)
+     - CI (reset test, bias ramp), recorded run at the four corners (chain ramp)
    * - R7
      - A block that never starts passes both start-up rows.
      - serious
@@ -76,7 +76,7 @@ configurations) unless the row names another run.
        current is out of its window or the record ends less than 100 ns after enable.
      - planted fault ``bias_startup_branch_removed`` fails bias_startup; measurement tests of a
        record that never starts and one that starts after its end.
-     - now
+     - CI
    * - R8
      - One-LSB limit against an S-shaped phase curve.
      - moderate
@@ -85,34 +85,38 @@ configurations) unless the row names another run.
        step near mid up to 0.74 degree; open in ``signoff/pending``.
      - trim bench row trim_step_mid (codes 31 to 33) at every corner and in the ten mismatch
        samples; ``make trim-sweep``, all 64 codes at every corner.
-     - now, recorded run
+     - CI, recorded run
    * - R9
      - An en low pulse between clock edges never reached the SAR.
      - moderate
      - en low and ``bias_ok`` low reset every SAR flop at once.
-     - Icarus reset test (5 ns pulses mid-search and after ``cal_done``, clock stopped); the
-       self-checking testbench with 2, 5 and 15 ns pulses at each phase.
-     - now (part), later (full)
+     - Icarus reset test (5 ns pulses mid-search and after ``cal_done``, clock stopped);
+       sar_bench, the self-checking testbench, with 2, 5 and 15 ns pulses at eight points of
+       steps 1, 3 and 6, ``bias_ok`` low mid-search and the clock stopped (rows
+       logic_bench_failures, logic_bench_cases, logic_reset_unknowns); planted fault
+       ``sar_trial_kept``.
+     - CI
    * - R10
      - No run could show a calibration that fails to correct.
      - moderate
      - Chain skew of 12 fF on one tank node, and the chain's post refuses an error before trim
        under 3 degrees; comparator offset found by bisection in calmodel.
-     - planted fault ``dac_select_tied`` (a select of trim_dac tied high) fails trim_phase_high;
-       the preamp-shrink fault with calmodel.
-     - now (DAC), later (preamp)
+     - planted fault ``dac_select_tied`` (a select of trim_dac tied high) fails
+       dac_step_largest; planted fault ``preamp_input_shrunk`` (one preamp input device at a
+       tenth of its partner) fails residual_phase through calmodel's comparator bisection.
+     - CI
    * - R11
      - LO buffer too weak for a real quad at 5.85 GHz.
      - moderate
      - Bench quad of four 20/0.13 um devices, buffer tails raised to 7 mA.
      - tune bench ``lo_amp_top_v``, trim bench ``lo_amp_v``, at every corner.
-     - now
+     - CI
    * - R12
      - CI CPU estimate too low.
      - moderate
      - Short records, faults on the shortest rows, measured time per bench recorded.
      - the table of CPU time per bench in ``doc``, from the CI run.
-     - now
+     - CI
    * - S1
      - A synthesiser moves vtune after ``cal_done``; the trim was made at another frequency and
        repeating it by taking en low stopped the VCO.
@@ -121,7 +125,7 @@ configurations) unless the row names another run.
        en low resets the SAR at once, so a short pulse repeats only the calibration.
      - the chain bench's second calibration (upper to lower half of the band, a 20 ns en low
        pulse) and its rows recal_phase, recal_lo_amp and recal_phase_moved, at every corner.
-     - now
+     - CI
    * - S2
      - en tied high during a slow supply ramp: calibration ends below the minimum supply.
      - serious
@@ -134,14 +138,14 @@ configurations) unless the row names another run.
        2 us ramp at the four corners: ``bias_ok`` at 0.96 to 1.06 V, the first strobe at 1.04
        to 1.13 V, 0.19 to 0.91 degree after calibration (``doc/recorded_runs.md``). Outside CI
        for its 75 CPU-minutes a corner and listed in ``signoff/pending``.
-     - now (bias bench), recorded run (chain ramp)
+     - CI (bias bench), recorded run (chain ramp)
    * - S3
      - tune and trim benches without bias_gen judge the binding rows on ideal bias.
      - moderate
      - tune, trim and startup include bias_gen and trim_dac; the mismatch samples draw their
        mismatch too.
      - tune, trim and startup benches; amp_imbalance_mismatch.
-     - now
+     - CI
    * - Q1
      - The trim collapses when hot at low supply (87.3 to 92.1 degrees at ss, 1.14 V, 85 C), and
        the chain there rails at code 63 with 5 degrees left.
@@ -152,7 +156,7 @@ configurations) unless the row names another run.
        corner, ss_hot.
      - trim_phase_low and trim_phase_high at the four corners, in the band; main_corners and
        recal_phase (no rail); ``make crossings``.
-     - now
+     - CI
    * - Q2
      - Every bench ran above the band (6.1 to 6.3 GHz); Q1 and Q3 were invisible there.
      - serious
@@ -161,7 +165,7 @@ configurations) unless the row names another run.
        measured and prints no figure outside 5.15 to 5.825 GHz (the chain's calibrations also
        in their halves).
      - every row of trim, startup, dac_step and chain; tune measures the range itself.
-     - now
+     - CI
    * - Q3
      - Amplitude imbalance 0.69 dB at the bottom of the band at ss_cold and ss, 1.14 V, 85 C.
      - serious
@@ -170,7 +174,7 @@ configurations) unless the row names another run.
        MIMs of 0.6 pF and 60% more core current.
      - amp_imbalance at the four corners in the trim bench (band 2, every code it visits),
        amp_imbalance_mismatch over ten samples; ``make trim-sweep`` over all 64 codes in band 3.
-     - now, recorded run
+     - CI, recorded run
    * - Q4
      - R-2R ladders in place of the specified resistor string, steps of 0.44 to 1.94 LSB, the
        dac_step guard widened to 30%.
@@ -179,7 +183,7 @@ configurations) unless the row names another run.
        the dac_step guard back at 10%.
      - dac bench rows dac_step_largest and dac_step_smallest (0.75 to 1.25 LSB) at every
        corner; planted fault ``dac_select_tied``.
-     - now
+     - CI
    * - Q5
      - Settling judged after one LSB, on a hand copy of the varactor load; a 16-code move left
        1.6 codes at the strobe.
@@ -188,27 +192,28 @@ configurations) unless the row names another run.
        dac_step holds qvco_core with its coils, bias and buffers.
      - trim bench row detector_settling (at most a quarter code at the strobe) and dac_step row
        dac_settling, at every corner.
-     - now
+     - CI
    * - Q6
      - m = N is not N units for W and L: the kit draws W and L once an instance.
      - moderate
      - The note "Resistor-string DAC and simulation time" corrected; the core's cross-coupled,
        coupling and varactor devices stay repeated instances, the drawn core draws them apart.
      - LVS of the drawn core against the schematic (qvco_core configuration).
-     - now
+     - CI
    * - Q7
      - CI took 62 to 67 minutes: the code-bus fault reran the chain after every row and
        chain_recal started late; a bus fault re-aimed at trim would not be held by its bench.
      - moderate
      - chain_recal folded into the chain, the code-bus fault replaced by a select tied inside
-       trim_dac aimed at trim_phase_high, the two configurations side by side, and a CPU
-       schedule in ``doc/cpu_time.rst`` written before the full run.
+       trim_dac, now aimed at the DAC's DC sweep (dac_step_largest), the two configurations
+       side by side, the trim bench shortened to 165 ns, and a CPU schedule in
+       ``doc/cpu_time.rst`` written before each full run.
      - ``doc/cpu_time.rst``; the CI log; ci_time in ``signoff/pending``.
-     - now
+     - CI
    * - Q8
      - Decks included the kit's standard cells by an absolute path.
      - minor
      - The cells come through ``$PDK_ROOT`` in the configuration's ``spice.include``; no deck
        names a path of one machine.
      - every bench of both configurations and ``crossings/crossings.toml``.
-     - now
+     - CI

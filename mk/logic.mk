@@ -4,7 +4,7 @@ VVP      ?= vvp
 
 LOGIC_DIR := $(BUILD)/logic
 
-.PHONY: logic test-logic
+.PHONY: logic test-logic sar-bench
 
 logic: $(LOGIC_DIR)/sar_cal.vvp
 
@@ -20,3 +20,6 @@ $(LOGIC_DIR)/sar_reset_tb.vvp: tests/logic/sar_reset_tb.sv rtl/sar_cal.sv
 
 test-logic: $(LOGIC_DIR)/sar_reset_tb.vvp
 	$(VVP) -n $<
+
+sar-bench:
+	SIGNOFF_DIR=$(BUILD)/sar_bench bash benches/sar_bench.sh
