@@ -18,23 +18,23 @@ ROOT = Path.cwd()
 RUN = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "calmodel")).resolve()
 
 # CODE SCHEDULE
-# code, end of its segment (s). Moves are of 4 to 11 codes and held 10 ns,
-# except the jump from 63 to 24, held 15 ns; the phase is read over the last
-# PHASE_WINDOW of each segment.
+# code, end of its segment (s). Moves of 4 to 11 codes are held 8 ns, the
+# 16-code move to code 0 10 ns and the jump from 63 to 24 13 ns; the phase is
+# read over the last PHASE_WINDOW of each segment.
 T_ENABLE = 2.05e-9
-T_STOP = 150e-9
-SCHEDULE = [(32, 45e-9), (36, 55e-9), (40, 65e-9), (48, 75e-9), (52, 85e-9), (63, 95e-9),
-            (24, 110e-9), (20, 120e-9), (16, 130e-9), (8, 140e-9), (0, 150e-9)]
-HELD_OUT = (20, 36, 52)  # kept out of the fit, for model_error_deg
+T_STOP = 111e-9
+SCHEDULE = [(32, 40e-9), (40, 48e-9), (48, 56e-9), (52, 64e-9), (63, 72e-9), (24, 85e-9),
+            (20, 93e-9), (16, 101e-9), (0, 111e-9)]
+HELD_OUT = (20, 52)  # kept out of the fit, for model_error_deg
 PHASE_WINDOW = 2e-9
 CODES = 64
 
 # FITS
 PHASE_ORDER = 5  # polynomial in trim_i - trim_q
 DETECTOR_ORDER = 3  # polynomial in the phase error; offset and slope are used
-T_DETECTOR_FIT = 35e-9  # detector record used from here on
+T_DETECTOR_FIT = 30e-9  # detector record used from here on
 FIT_STEP = 20e-12
-DAC_JUMP = 5  # index of the segment before the 63 to 24 jump
+DAC_JUMP = 4  # index of the segment before the 63 to 24 jump
 DETECTOR_SPAN = 5e-3  # V, least spread of the settled levels over the codes
 STARTUP_FLOOR = 0.02  # share of the final amplitude where the envelope fit starts
 BIAS_OK_SHARE = 0.7  # the model's bias_ok threshold on its bias state
@@ -42,6 +42,7 @@ BIAS_OK_SHARE = 0.7  # the model's bias_ok threshold on its bias state
 # COMPARATOR AND MODEL
 COMPARATOR_RANGE = 0.1  # V, the bisection's end points (calmodel_comparator.sp)
 COMPARATOR_RESOLUTION = 20e-6  # V, the model comparator's tanh width
+MODEL_ENABLE = 10.05e-9  # en in calmodel_sar.sp
 
 
 class Fit(dict):
@@ -225,12 +226,17 @@ def fit_startup(record, vdd, amp_final):
     t_ok = float(t[above[0]] - T_ENABLE)
     tau_bias = t_ok / math.log(1 / (1 - BIAS_OK_SHARE))
 
+    # The cycle envelope (half the peak-to-peak) of the limited LO lies under
+    # its fundamental, so it is scaled to amp_final by its own level before
+    # the first code move.
     enabled = t >= T_ENABLE
     times, peaks = cycle_envelope(t[enabled], record["lo_i"][enabled])
     times = times - T_ENABLE
-    use = (times < SCHEDULE[0][1] - T_ENABLE) & (peaks > STARTUP_FLOOR * amp_final)
-    if use.sum() < 10:
+    before_move = times < SCHEDULE[0][1] - T_ENABLE
+    if before_move.sum() < 40:
         raise MeasurementError("too few LO cycles in the start-up")
+    peaks = peaks * amp_final / np.mean(peaks[before_move][-20:])
+    use = before_move & (peaks > STARTUP_FLOOR * amp_final)
     times, peaks = times[use], peaks[use]
     t90 = float(times[np.argmax(peaks >= 0.9 * amp_final)])
 
@@ -331,6 +337,13 @@ def main():
         print(f"held-out code {code}: transistors {codes[code]['phase']:.3f} deg, "
               f"model {curve[code]:.3f} deg")
     print(f"model SAR: final code {sar['final_code']:.0f}, cal_done {sar['done_ns']:.1f} ns")
+    try:
+        trace = read_wrdata(RUN / "calmodel_trace.txt")
+    except MeasurementError as error:
+        fail(str(error))
+    reached = trace["time"][trace["v(amp)"] >= 0.9 * fit["amp_final"]]
+    model_t90 = f"{1e9 * (reached[0] - MODEL_ENABLE):.1f} ns" if len(reached) else "never"
+    print(f"LO t90: transistors {1e9 * t90:.1f} ns, model {model_t90}")
 
     figure("residual_deg", sar["residual_deg"])
     figure("error_before_deg", sar["error_before_deg"])

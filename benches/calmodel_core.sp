@@ -70,7 +70,7 @@ inoise_q q_p q_n dc 0 trrandom(2 100p 0 0.41u 0)
 .control
 set num_threads=1
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(det_p) v(det_n) v(trim_i) v(trim_q) v(bias_ok)
-tran 5p 150n 0 5p
+tran 5p 111n 0 5p
 let lo_i = v(lo_i_p)-v(lo_i_n)
 let lo_q = v(lo_q_p)-v(lo_q_n)
 let det = v(det_p)-v(det_n)

@@ -8,10 +8,8 @@ order of the rows, the longest first, and the planted faults run after every row
 Schedule
 --------
 
-Written before the full CI run of the circuit with the calibration model, the logic's bench and
-its flow. The minutes are from ``signoff sim`` runs of each bench with seven to eleven runs
-sharing the 8 cores (calmodel at the four corners on this tree, 5.3 to 6.0 minutes), or from the
-CI run of commit b86b388 for the benches that this change leaves alone.
+Written before the full CI run of the calibration model with its 111 ns core run. The minutes
+are from the CI run of commit 145413b (below), scaled by the record length for calmodel.
 
 .. list-table::
    :header-rows: 1
@@ -24,78 +22,136 @@ CI run of commit b86b388 for the benches that this change leaves alone.
    * - nuthatch_lo, chain
      - 840 ns, two calibrations, logic co-simulated
      - 4 corners
-     - 38
-     - 152
+     - 40
+     - 162
    * - nuthatch_lo, calmodel
-     - 150 ns core run at eleven codes, comparator bisection (16 short runs), model fit, two
+     - 111 ns core run at nine codes, comparator bisection (16 short runs), model fit, two
        model runs
      - 4 corners and 10 samples at tt
-     - 6
-     - 84
+     - 4.6
+     - 65
    * - nuthatch_lo, trim
-     - 165 ns, seven codes (195 ns until this run)
+     - 165 ns, seven codes
      - 4 corners and 10 samples at tt
      - 5
      - 70
    * - nuthatch_lo, startup
      - .noise, then 130 ns
      - 4 corners
-     - 5.5
-     - 22
+     - 6.2
+     - 25
    * - nuthatch_lo, tune
      - 200 ns, eight segments
      - 4 corners
-     - 4.5
-     - 18
+     - 4.8
+     - 19
    * - nuthatch_lo, dac_step
      - 120 ns, core oscillating
      - 4 corners
-     - 2.5
-     - 10
-   * - nuthatch_lo, sar_flow
-     - stock flow of sar_cal on one thread, timing at two corners
-     - 1
-     - 2
-     - 2
-   * - nuthatch_lo, sar_bench, bias, comparator_check, dac
-     - Icarus, DC sweeps and short transients
-     - 1, then 4 corners each
-     - under 0.3
+     - 2.7
+     - 11
+   * - nuthatch_lo, sar_flow, sar_bench, bias, comparator_check, dac
+     - stock flow on one thread, Icarus, DC sweeps and short transients
+     - 1, 1, then 4 corners each
+     - 1.3, then under 0.2
      - 3
    * - nuthatch_lo, fault preamp_input_shrunk
-     - calmodel
-     - 4 corners
-     - 6
-     - 24
+     - calmodel, residual_phase only
+     - 4 corners, two at a time
+     - 4.6
+     - 18
    * - nuthatch_lo, faults bias_startup_branch_removed, dac_select_tied, sar_trial_kept
      - bias, dac, sar_bench
      - 4 corners, 4 corners, 1
-     - under 0.2
-     - 2
+     - under 0.3
+     - 1
    * - qvco_core, DRC, LVS, extraction, core bench and the layout fault
-     - as in the run of commit b86b388
-     - 
-     - 
+     - 130 ns core runs on the extracted core
+     - 4 corners
+     - 3.3
      - 19
 
-The total is about 406 CPU-minutes. The four chains start first and hold four cores for about
-38 minutes. The other rows of both configurations come to about 230 CPU-minutes, of which about
-150 run on the other four cores beside the chains, and the remaining 80 on all eight cores
-after them, about 10 minutes. The preamp fault's four calmodel runs then take one wave of about
-6 minutes, side by side with the three short faults. With about 3 minutes of set-up (packages,
-netlists, the OSDI model, the logic), the schedule gives about 57 minutes, close to the 60
-minutes this CI must end within. Two changes keep it there. The trim bench enables at 2 ns and
-holds its later codes 17 ns instead of 20 (165 ns instead of 195, 4.3 to 4.7 minutes a run in
-``signoff sim`` with eight runs on the machine). Against the CI run of commit c63d676, those
-runs read the range ends within 0.15 degree (code 63, read 11 to 17 ns after the jump from
-code 0, comes out lower), the imbalance within 0.01 dB, the step near mid within 0.02 degree
-and the detector gain 0.04 to 0.14 mV/deg lower, at the four corners. The fault dac_select_tied moved from the trim bench to the DC
-sweep of the DAC (dac_step_largest), which catches it at once, so its four trim runs no longer
-join the last wave. The specification aims at 30 minutes; ci_time stays in ``signoff/pending`` with the
-measured time.
+The rows of both configurations come to about 375 CPU-minutes, about 47 minutes on 8 cores,
+with the four chains as the longest runs (37 to 43 minutes under that load). The faults start
+after every row. The signoff command runs the four of nuthatch_lo side by side with two cores
+each, so the preamp fault takes two waves of two calmodel runs, about 9 minutes, while the
+three short faults end within half a minute. With about a minute of set-up, the schedule gives
+about 57 minutes, inside the 60 that this CI must end within but with little margin: the 111 ns
+core run has 74% of the time steps of the 150 ns one (25,500 against 34,500 at tt). The specification aims at 30;
+ci_time stays in ``signoff/pending`` with the measured time.
 
 Measured
 --------
+
+The CI run of commit 145413b (the calibration model with a 150 ns core run, the logic's bench
+and flow, the 165 ns trim bench) ended green in 58.5 minutes (16:27 to 17:26, 3507 s), ``.ci/run``
+on a clean clone with an empty HOME on a quiet machine. The rows of nuthatch_lo took 47.6
+minutes (2855 s), its faults 10.6 minutes (639 s); qvco_core ended OPEN beside it. The preamp
+fault ran with two cores (``-j 2``, one share of four faults), so its four calmodel runs took
+two waves of about 5.3 minutes. That wave is why the core run of calmodel was cut from 150 to
+111 ns for the next run. Wall time of each run from its folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - chain
+     - 43.0 min
+     - 39.7 min
+     - 36.6 min
+     - 43.0 min
+   * - calmodel (150 ns)
+     - 6.5 min (samples 5.1 to 5.5)
+     - 6.0 min
+     - 5.9 min
+     - 6.5 min
+   * - trim (165 ns)
+     - 5.2 min (samples 4.7 to 5.4)
+     - 4.9 min
+     - 4.5 min
+     - 4.8 min
+   * - startup
+     - 6.4 min
+     - 5.9 min
+     - 6.1 min
+     - 6.4 min
+   * - tune
+     - 4.9 min
+     - 4.9 min
+     - 4.6 min
+     - 5.0 min
+   * - dac_step
+     - 2.7 min
+     - 2.6 min
+     - 2.6 min
+     - 2.7 min
+   * - sar_flow, sar_bench
+     - 1.3 min, 1 s
+     -
+     -
+     -
+   * - bias, comparator_check, dac
+     - under 0.2 min each
+     -
+     -
+     -
+   * - fault preamp_input_shrunk (calmodel)
+     - 5.3 min (tt and ss_cold, then ss_hot and ff_hot)
+     -
+     -
+     -
+   * - faults bias, dac_select_tied, sar_trial_kept
+     - 13 s, 19 s, under 1 s
+     -
+     -
+     -
+
+The earlier runs follow.
+
 
 Wall time of each run in the CI run of commit 2237edf (``.ci/run`` on a clean clone with an empty
 HOME, 8 cores, eight runs at a time), from the start and end of each run's folder. With every

@@ -1,7 +1,9 @@
 """usage: python3 doc/plot_datasheet.py RUN SWEEP OUT
+       python3 doc/plot_datasheet.py --rows RUN CORE_RUN
 
 RUN: a signoff output folder of nuthatch_lo, SWEEP: the folder of make trim-sweep,
-OUT: the folder for the PNG files.
+OUT: the folder for the PNG files. --rows prints the datasheet's table of rows from
+the spec/table.md of RUN and of CORE_RUN (the folder of qvco_core).
 """
 import re
 import sys
@@ -152,7 +154,40 @@ def model_against_transistors(run, out):
     save(figure, out, "model.png")
 
 
+def source(about, status, drawn):
+    if drawn:
+        return "extracted layout"
+    if "(model" in about or about.startswith("Model"):
+        return "model, fitted to the schematic"
+    if "sar_bench" in about.lower() or "testbench" in about or "Icarus" in about:
+        return "RTL (Icarus)"
+    if "OpenROAD" in about or "slack" in about or "derate" in about:
+        return "RTL (stock flow)"
+    return "schematic" if "schematic" in status else ""
+
+
+def rows(run, core_run):
+    print("| Row | Limit | Worst | Corner | Source | Status |")
+    print("|---|---|---|---|---|---|")
+    for folder, drawn in ((run, False), (core_run, True)):
+        lines = (folder / "spec" / "table.md").read_text().splitlines()
+        if len(lines) < 3 or not lines[0].startswith("| Row |"):
+            sys.exit(f"no table in {folder / 'spec' / 'table.md'}")
+        for line in lines[2:]:
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) != 8:
+                sys.exit(f"unreadable row: {line}")
+            about, limit, worst, unit, where, _, _, status = cells
+            value = f"{worst} {unit}".strip() if worst else "not measured"
+            bound = "reported" if limit == "no limit" else f"{limit} {unit}".strip()
+            print(f"| {about} | {bound} | {value} | {where} | "
+                  f"{source(about, status, drawn)} | {status} |")
+
+
 def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "--rows":
+        rows(Path(sys.argv[2]), Path(sys.argv[3]))
+        return
     if len(sys.argv) != 4:
         sys.exit(__doc__)
     run, sweep, out = (Path(arg) for arg in sys.argv[1:])

@@ -17,6 +17,10 @@ phase and imbalance over the last 6 ns of each code. About 50 CPU-minutes a corn
 | ss_hot | 5.202 to 5.212 | 80.87 / 99.07 | 0.550 (30 to 31) | 0.550 | 0.028 | yes | 0.407 (code 0) |
 | ff_hot | 5.282 to 5.293 | 76.12 / 103.66 | 0.591 (33 to 34) | 0.591 | 0.241 | yes | 0.102 (code 0) |
 
+The sweep was run again at tt and ss_hot (`signoff sim ... trim_sweep`, the command of the make
+target for those two corners) on the circuit and sweep bench of commit c63d676, for the
+datasheet's plot. Its figures equal those of the table above to the printed digits.
+
 - The range holds the specification's ±6 degrees at every corner, and the phase rises with the
   code everywhere. The imbalance stays under 0.5 dB at every code and corner; it is largest at
   the ends of the code range.

@@ -1,0 +1,12 @@
+# Calibration model run with a longer time step
+
+To shorten calmodel's core run, its 192 ns deck was run at tt with a largest time step of 8 ps
+in place of 5 ps (scratch copies of the deck, on the circuit of commit c63d676). The run took
+4.5 minutes instead of 6.7, but the I/Q phase at the twelve codes moved by -0.49 to +0.81
+degree, growing with the distance of the code from the top of the range: the longer step
+changes the trim gain by about 2% of the trim span.
+
+Fix: none at the time step. calmodel keeps the 5 ps step of the trim and chain benches, so the
+model is fitted on the same numerical footing as the transistor rows, and the run was shortened
+instead to 150 ns (eleven codes, 10 ns after a move of up to 11 codes, 15 ns after the jump from
+63 to 24).
