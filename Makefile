@@ -13,7 +13,7 @@ CELLS    := bias_gen qvco_core lo_buffer phase_detector comparator trim_dac
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all setup netlists sim main test signoff dac-step trim-sweep chain-ramp crossings clean
+.PHONY: all setup netlists sim main test signoff dac-step trim-sweep chain-ramp crossings datasheet-plots clean
 
 all: netlists logic model layout
 
@@ -80,6 +80,10 @@ crossings: all
 	$(call side_by_side,failed=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim crossings/crossings.toml $$bench --corner $$item --samples 0 \
 	  --out $(RECORDED)/crossings_$$item/$$bench || failed=1; done; exit $$failed,$(CROSSINGS),crossings)
+
+# Curves of doc/datasheet.md from the records of make check and make trim-sweep
+datasheet-plots:
+	$(PYTHON) doc/plot_datasheet.py $(BUILD)/signoff/nuthatch_lo $(RECORDED) doc/plots
 
 clean:
 	rm -rf $(BUILD)

@@ -83,7 +83,61 @@ ci_time stays in ``signoff/pending`` with the measured time.
 Measured
 --------
 
-The CI run of commit 145413b (the calibration model with a 150 ns core run, the logic's bench
+The CI run of commit a64370b (calmodel's 111 ns core run) ended green in 67.0 minutes (17:58 to
+19:05, 4021 s), ``.ci/run`` on a clean clone with an empty HOME and nothing else running. The
+rows of nuthatch_lo took 59.3 minutes (3557 s), its faults 7.5 minutes (450 s); qvco_core ended
+OPEN beside it. The host ran slower than in the run of commit 145413b below: the chain bench,
+unchanged between the two commits and giving the same figures to five digits, took 50 to 57
+minutes a corner against 37 to 43, and calmodel's 111 ns runs took as long as the 150 ns runs
+had. The schedule above assumed the host of the earlier run; this run misses the 60 minutes that
+CI must end within, and ci_time in ``signoff/pending`` gives both times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - chain
+     - 56.8 min
+     - 54.7 min
+     - 49.8 min
+     - 56.9 min
+   * - calmodel (111 ns)
+     - 7.2 min (samples 5.0 to 5.4)
+     - 6.6 min
+     - 6.7 min
+     - 7.1 min
+   * - trim
+     - 7.2 min
+     - 6.4 min
+     -
+     -
+   * - startup
+     - 7.7 min
+     - 7.2 min
+     - 7.2 min
+     - 7.7 min
+   * - tune
+     - 5.5 min
+     - 5.3 min
+     - 5.0 min
+     - 5.2 min
+   * - dac_step
+     - 3.0 min
+     -
+     -
+     -
+   * - faults
+     - 7.5 min, the preamp fault's two waves of two calmodel runs
+     -
+     -
+     -
+
+
+Before that, the CI run of commit 145413b (the calibration model with a 150 ns core run, the logic's bench
 and flow, the 165 ns trim bench) ended green in 58.5 minutes (16:27 to 17:26, 3507 s), ``.ci/run``
 on a clean clone with an empty HOME on a quiet machine. The rows of nuthatch_lo took 47.6
 minutes (2855 s), its faults 10.6 minutes (639 s); qvco_core ended OPEN beside it. The preamp

@@ -180,8 +180,12 @@ def rows(run, core_run):
             about, limit, worst, unit, where, _, _, status = cells
             value = f"{worst} {unit}".strip() if worst else "not measured"
             bound = "reported" if limit == "no limit" else f"{limit} {unit}".strip()
-            print(f"| {about} | {bound} | {value} | {where} | "
-                  f"{source(about, status, drawn)} | {status} |")
+            origin = source(about, status, drawn)
+            if origin == "RTL (stock flow)":
+                where = "slow and fast Liberty"
+            elif origin == "RTL (Icarus)":
+                where = "none (logic)"
+            print(f"| {about} | {bound} | {value} | {where} | {origin} | {status} |")
 
 
 def main():

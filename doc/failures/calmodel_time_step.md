@@ -8,5 +8,6 @@ changes the trim gain by about 2% of the trim span.
 
 Fix: none at the time step. calmodel keeps the 5 ps step of the trim and chain benches, so the
 model is fitted on the same numerical footing as the transistor rows, and the run was shortened
-instead to 150 ns (eleven codes, 10 ns after a move of up to 11 codes, 15 ns after the jump from
-63 to 24).
+instead, first to 150 ns at eleven codes and then, to keep the preamp fault's last wave short,
+to 111 ns at nine codes (8 ns after a move of up to 11 codes, 13 ns after the jump from 63 to
+24).
