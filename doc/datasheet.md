@@ -108,6 +108,14 @@ one-hot decoding of the string DAC's selects. It is verified by:
   cell and net delays, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty on
   the flow's extracted parasitics. The flow's own LVS is left out because it fails as installed.
 
+In the CI run of commit a64370b the routed block holds 244 cells (35 flip-flops) in 3527 um2 of
+cell area, on a die of 14,696 um2, and the flow's power report gives 0.19 mW at its default
+activity. The worst setup slack (3.58 ns) lies on the strobe output at the slow corner, the worst
+hold slack (0.125 ns) between two registers of the start-up counter at the fast corner. Two
+limits of this timing are known. One SPEF, extracted by the flow at nominal RC, serves both
+corners. The gating of clk by `deciding` into strobe is covered only by the output delay of
+strobe, not by a clock-gating check.
+
 ## Results
 
 Every row of the specification, and the project's own rows, from the CI run of commit a64370b
