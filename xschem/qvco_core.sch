@@ -145,28 +145,28 @@ C {lab_pin.sym} 800 850 0 1 {name=l81 lab=i_n}
 C {lab_pin.sym} 760 880 0 0 {name=l82 lab=gci_n}
 C {lab_pin.sym} 800 910 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 800 880 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 880 0 0 {name=MXAIP[3:0] l=0.5u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 850 0 1 {name=l85 lab=cti_p}
-C {lab_pin.sym} 1020 880 0 0 {name=l86 lab=q_n}
-C {lab_pin.sym} 1060 910 0 1 {name=l87 lab=cti_p}
-C {lab_pin.sym} 1060 880 0 1 {name=l88 lab=vss}
-T {phase varactor, tank side} 1070 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 880 0 0 {name=MXBIP[3:0] l=0.5u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 850 0 1 {name=l89 lab=cti_p}
-C {lab_pin.sym} 1280 880 0 0 {name=l90 lab=gci_p}
-C {lab_pin.sym} 1320 910 0 1 {name=l91 lab=cti_p}
-C {lab_pin.sym} 1320 880 0 1 {name=l92 lab=vss}
-T {phase varactor, gate side} 1330 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MXAIN[3:0] l=0.5u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 1 {name=l93 lab=cti_n}
-C {lab_pin.sym} -20 1100 0 0 {name=l94 lab=q_p}
-C {lab_pin.sym} 20 1130 0 1 {name=l95 lab=cti_n}
-C {lab_pin.sym} 20 1100 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1100 0 0 {name=MXBIN[3:0] l=0.5u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1070 0 1 {name=l97 lab=cti_n}
-C {lab_pin.sym} 240 1100 0 0 {name=l98 lab=gci_n}
-C {lab_pin.sym} 280 1130 0 1 {name=l99 lab=cti_n}
-C {lab_pin.sym} 280 1100 0 1 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 880 0 0 {name=MXAIP[3:0] l=0.5u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 850 0 1 {name=l85 lab=q_n}
+C {lab_pin.sym} 1020 880 0 0 {name=l86 lab=cti_p}
+C {lab_pin.sym} 1060 910 0 1 {name=l87 lab=q_n}
+C {lab_pin.sym} 1060 880 0 1 {name=l88 lab=q_n}
+T {phase varactor, gate on the centre node, own n-well on the tank net} 1070 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 880 0 0 {name=MXBIP[3:0] l=0.5u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 850 0 1 {name=l89 lab=gci_p}
+C {lab_pin.sym} 1280 880 0 0 {name=l90 lab=cti_p}
+C {lab_pin.sym} 1320 910 0 1 {name=l91 lab=gci_p}
+C {lab_pin.sym} 1320 880 0 1 {name=l92 lab=gci_p}
+T {phase varactor, gate on the centre node, own n-well on the coupling gate} 1330 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MXAIN[3:0] l=0.5u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l93 lab=q_p}
+C {lab_pin.sym} -20 1100 0 0 {name=l94 lab=cti_n}
+C {lab_pin.sym} 20 1130 0 1 {name=l95 lab=q_p}
+C {lab_pin.sym} 20 1100 0 1 {name=l96 lab=q_p}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1100 0 0 {name=MXBIN[3:0] l=0.5u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1070 0 1 {name=l97 lab=gci_n}
+C {lab_pin.sym} 240 1100 0 0 {name=l98 lab=cti_n}
+C {lab_pin.sym} 280 1130 0 1 {name=l99 lab=gci_n}
+C {lab_pin.sym} 280 1100 0 1 {name=l100 lab=gci_n}
 C {sg13g2_pr/rppd.sym} 520 1100 0 0 {name=RTIP w=0.5u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1070 0 1 {name=l101 lab=trim_i}
 C {lab_pin.sym} 520 1130 0 1 {name=l102 lab=cti_p}
@@ -293,26 +293,26 @@ C {lab_pin.sym} 20 2390 0 1 {name=l195 lab=q_n}
 C {lab_pin.sym} -20 2420 0 0 {name=l196 lab=gcq_n}
 C {lab_pin.sym} 20 2450 0 1 {name=l197 lab=vss}
 C {lab_pin.sym} 20 2420 0 1 {name=l198 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 2420 0 0 {name=MXAQP[3:0] l=0.5u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 2390 0 1 {name=l199 lab=ctq_p}
-C {lab_pin.sym} 240 2420 0 0 {name=l200 lab=i_p}
-C {lab_pin.sym} 280 2450 0 1 {name=l201 lab=ctq_p}
-C {lab_pin.sym} 280 2420 0 1 {name=l202 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2420 0 0 {name=MXBQP[3:0] l=0.5u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2390 0 1 {name=l203 lab=ctq_p}
-C {lab_pin.sym} 500 2420 0 0 {name=l204 lab=gcq_p}
-C {lab_pin.sym} 540 2450 0 1 {name=l205 lab=ctq_p}
-C {lab_pin.sym} 540 2420 0 1 {name=l206 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 2420 0 0 {name=MXAQN[3:0] l=0.5u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 2390 0 1 {name=l207 lab=ctq_n}
-C {lab_pin.sym} 760 2420 0 0 {name=l208 lab=i_n}
-C {lab_pin.sym} 800 2450 0 1 {name=l209 lab=ctq_n}
-C {lab_pin.sym} 800 2420 0 1 {name=l210 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2420 0 0 {name=MXBQN[3:0] l=0.5u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2390 0 1 {name=l211 lab=ctq_n}
-C {lab_pin.sym} 1020 2420 0 0 {name=l212 lab=gcq_n}
-C {lab_pin.sym} 1060 2450 0 1 {name=l213 lab=ctq_n}
-C {lab_pin.sym} 1060 2420 0 1 {name=l214 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2420 0 0 {name=MXAQP[3:0] l=0.5u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 2390 0 1 {name=l199 lab=i_p}
+C {lab_pin.sym} 240 2420 0 0 {name=l200 lab=ctq_p}
+C {lab_pin.sym} 280 2450 0 1 {name=l201 lab=i_p}
+C {lab_pin.sym} 280 2420 0 1 {name=l202 lab=i_p}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2420 0 0 {name=MXBQP[3:0] l=0.5u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2390 0 1 {name=l203 lab=gcq_p}
+C {lab_pin.sym} 500 2420 0 0 {name=l204 lab=ctq_p}
+C {lab_pin.sym} 540 2450 0 1 {name=l205 lab=gcq_p}
+C {lab_pin.sym} 540 2420 0 1 {name=l206 lab=gcq_p}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 2420 0 0 {name=MXAQN[3:0] l=0.5u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 2390 0 1 {name=l207 lab=i_n}
+C {lab_pin.sym} 760 2420 0 0 {name=l208 lab=ctq_n}
+C {lab_pin.sym} 800 2450 0 1 {name=l209 lab=i_n}
+C {lab_pin.sym} 800 2420 0 1 {name=l210 lab=i_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2420 0 0 {name=MXBQN[3:0] l=0.5u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 2390 0 1 {name=l211 lab=gcq_n}
+C {lab_pin.sym} 1020 2420 0 0 {name=l212 lab=ctq_n}
+C {lab_pin.sym} 1060 2450 0 1 {name=l213 lab=gcq_n}
+C {lab_pin.sym} 1060 2420 0 1 {name=l214 lab=gcq_n}
 C {sg13g2_pr/rppd.sym} 1300 2420 0 0 {name=RTQP w=0.5u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 2390 0 1 {name=l215 lab=trim_q}
 C {lab_pin.sym} 1300 2450 0 1 {name=l216 lab=ctq_p}
