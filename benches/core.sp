@@ -1,13 +1,14 @@
 core: I/Q phase of the drawn core with the trim inputs at the end codes of trim_dac
-* Band 3 with vtune_p - vtune_n = +0.2 V, as the trim bench.
-* Setting B (code 63) from 0 to 70 ns, A (code 0) from 70 to 100 ns, B again
-* from 100 to 130 ns. Phase A is read over 94 to 100 ns, phase B
-* over 124 to 130 ns.
+* Band 3 with vtune_p - vtune_n = +0.2 V, as the trim bench, and no skew.
+* Code 32 from 0 to 70 ns, code 0 (setting A) from 70 to 100 ns, code 63
+* (setting B) from 100 to 130 ns. Each phase is read over the last 6 ns of its
+* setting.
 
 * TRIM END CODES AND DAC OUTPUT RESISTANCE
-* trim_dac's taps at codes 0 and 63 (a divider of the supply, dac bench at tt)
-.param code0_i={0.2*vdd/1.2} code0_q={0.5*vdd/1.2}
-.param code63_i={0.4953*vdd/1.2} code63_q={0.2047*vdd/1.2}
+* trim_dac's taps at codes 0, 32 and 63 (a divider of the supply, dac bench at tt)
+.param code0_i={0.0514*vdd/1.2} code0_q={0.3894*vdd/1.2}
+.param code32={0.2204*vdd/1.2}
+.param code63_i={0.3842*vdd/1.2} code63_q={0.0567*vdd/1.2}
 .param trim_rppd_l=3.6u  $ rppd w=0.5u, about 2 kohm
 
 * SUPPLY AND CONTROLS
@@ -23,8 +24,8 @@ xband0 band0 band_drive vdd 0 sg13g2_buf_1
 xband1 band1 band_drive vdd 0 sg13g2_buf_1
 
 * TRIM INPUTS
-vti trim_i_drive 0 pwl(0 {code63_i} 70n {code63_i} 70.1n {code0_i} 100n {code0_i} 100.1n {code63_i})
-vtq trim_q_drive 0 pwl(0 {code63_q} 70n {code63_q} 70.1n {code0_q} 100n {code0_q} 100.1n {code63_q})
+vti trim_i_drive 0 pwl(0 {code32} 70n {code32} 70.1n {code0_i} 100n {code0_i} 100.1n {code63_i})
+vtq trim_q_drive 0 pwl(0 {code32} 70n {code32} 70.1n {code0_q} 100n {code0_q} 100.1n {code63_q})
 xrti trim_i_drive trim_i 0 rppd w=0.5u l={trim_rppd_l} m=1 b=0
 xrtq trim_q_drive trim_q 0 rppd w=0.5u l={trim_rppd_l} m=1 b=0
 

@@ -49,6 +49,14 @@ xdac vdd 0 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0
 ii 0 trim_i dc 0 ac 0
 iq 0 trim_q dc 0 ac 0
 
+* SWITCH REPLICAS
+* One segment and one fine switch, gate at the select's high level, source and
+* drain at an end tap of the window, for the threshold at that tap. The switches
+* of the DAC are bus instances, which ngspice's @ syntax can't name.
+vrep tap_rep 0 0
+xrep_seg tap_rep vdd tap_rep 0 sg13_lv_nmos w=10u l=0.13u ng=1 m=1
+xrep_fine tap_rep vdd tap_rep 0 sg13_lv_nmos w=24u l=0.13u ng=1 m=1
+
 
 
 .control
@@ -125,5 +133,27 @@ let v_code63_q = vq[63]
 let lsb_mv = 1e3*lsb_i
 print v_code0_i v_code0_q v_code32_i v_code32_q v_code63_i v_code63_q lsb_mv
 print rout_max_ohm rout_dc_max_ohm
+
+* SWITCH OVERDRIVE AT BOTH ENDS OF THE WINDOW
+setplot const
+let window_low_v = vi[0]
+let window_high_v = vq[0]
+let vtap = window_low_v
+alter vrep dc = $&vtap
+op
+setplot const
+let vth = @n.xrep_seg.nsg13_lv_nmos[vth]
+let overdrive_low_v = supply - window_low_v - vth
+let vth = @n.xrep_fine.nsg13_lv_nmos[vth]
+let overdrive_low_v = overdrive_low_v + (supply - window_low_v - vth lt overdrive_low_v)*(supply - window_low_v - vth - overdrive_low_v)
+let vtap = window_high_v
+alter vrep dc = $&vtap
+op
+setplot const
+let vth = @n.xrep_seg.nsg13_lv_nmos[vth]
+let overdrive_high_v = supply - window_high_v - vth
+let vth = @n.xrep_fine.nsg13_lv_nmos[vth]
+let overdrive_high_v = overdrive_high_v + (supply - window_high_v - vth lt overdrive_high_v)*(supply - window_high_v - vth - overdrive_high_v)
+print window_low_v window_high_v overdrive_low_v overdrive_high_v
 .endc
 .end
