@@ -1,5 +1,5 @@
 core: I/Q phase of the drawn core with the trim inputs at the end codes of trim_dac
-* Band 3 with vtune_p - vtune_n = +0.2 V, as the trim bench, and no skew.
+* Band 2 with vtune at 0, as the trim bench, and no skew.
 * Code 32 from 0 to 70 ns, code 0 (setting A) from 70 to 100 ns, code 63
 * (setting B) from 100 to 130 ns. Each phase is read over the last 6 ns of its
 * setting.
@@ -15,13 +15,14 @@ core: I/Q phase of the drawn core with the trim inputs at the end codes of trim_
 vdd vdd 0 {vdd}
 ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd})
 ren en_drive en 1k
-vtp vtp_drive 0 0.7
+vtp vtp_drive 0 0.6
 rtp vtp_drive vtune_p 1k
-vtn vtn_drive 0 0.5
+vtn vtn_drive 0 0.6
 rtn vtn_drive vtune_n 1k
-vband band_drive 0 {vdd}
-xband0 band0 band_drive vdd 0 sg13g2_buf_1
-xband1 band1 band_drive vdd 0 sg13g2_buf_1
+vb1 band1_drive 0 {vdd}
+vb0 band0_drive 0 0
+xband1 band1 band1_drive vdd 0 sg13g2_buf_1
+xband0 band0 band0_drive vdd 0 sg13g2_buf_1
 
 * TRIM INPUTS
 vti trim_i_drive 0 pwl(0 {code32} 70n {code32} 70.1n {code0_i} 100n {code0_i} 100.1n {code63_i})
