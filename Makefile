@@ -13,7 +13,7 @@ CELLS    := bias_gen qvco_core lo_buffer phase_detector comparator trim_dac
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all setup netlists sim main test signoff dac-step trim-sweep chain-ramp crossings datasheet-plots clean
+.PHONY: all setup netlists sim main test signoff dac-step trim-sweep chain-ramp chain-long crossings datasheet-plots clean
 
 all: netlists logic model layout
 
@@ -75,6 +75,10 @@ trim-sweep: all
 chain-ramp: all
 	$(call side_by_side,signoff sim $(CONFIG) chain_ramp --corner $$item --samples 0 \
 	  --out $(RECORDED)/chain_ramp_$$item,$(CORNERS),chain_ramp)
+
+chain-long: all
+	$(call side_by_side,signoff sim $(CONFIG) chain_long --corner $$item --samples 0 \
+	  --out $(RECORDED)/chain_long_$$item,$(CORNERS),chain_long)
 
 crossings: all
 	$(call side_by_side,failed=0; for bench in $(CROSSING_BENCHES); do \

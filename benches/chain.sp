@@ -1,28 +1,22 @@
-chain: the whole IP calibrating at the top of the band, then again after a channel move
-* en rises at 10 ns with band 1 and vtune at -0.2 V (upper half of the band), and
-* the first calibration ends near 355 ns (375 ns at ss_hot, where bias_ok
-* comes a clock later). From 405 to 415 ns vtune ramps to +0.2 V and band 3 is
-* selected (lower half), as a synthesiser moving to another channel would. The
-* first code stays in force until en goes low for 20 ns (430 to 450 ns); that
-* pulse is shorter than the bias hold of bias_gen, so the VCOs and buffers keep
-* running while the SAR restarts. The second calibration ends near 795 ns and
-* the record at 840 ns. A 12 fF wire load on i_p gives the loop a phase error
-* of several degrees to correct.
+chain: the whole IP calibrating in the upper half of the band
+* en rises at 10 ns and stays high, with band 1 and vtune at -0.2 V throughout.
+* The calibration ends near 355 ns (375 ns at ss_hot, where bias_ok comes a
+* clock later) and the record at 420 ns. A 12 fF wire load on i_p gives the loop
+* a phase error of several degrees to correct. The recalibration after a channel
+* move is the chain_recal bench.
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
-ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd} 430n {vdd} 430.1n 0 450n 0 450.1n {vdd})
+ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd})
 ren en_drive en 1k
 vclk clk_drive 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclk clk_drive clk 100
-vtp vtp_drive 0 pwl(0 0.5 405n 0.5 415n 0.7)
+vtp vtp_drive 0 0.5
 rtp vtp_drive vtune_p 1k
-vtn vtn_drive 0 pwl(0 0.7 405n 0.7 415n 0.5)
+vtn vtn_drive 0 0.7
 rtn vtn_drive vtune_n 1k
-vb1 band1_drive 0 pwl(0 0 405n 0 405.1n {vdd})
-vb0 band0_drive 0 {vdd}
-xband1 band1 band1_drive vdd 0 sg13g2_buf_1
-xband0 band0 band0_drive vdd 0 sg13g2_buf_1
+xband1 band1 0 vdd 0 sg13g2_buf_1
+xband0 band0 vdd vdd 0 sg13g2_buf_1
 
 * THE IP
 xlo vdd 0 en clk vtune_p vtune_n band1 band0 lo_i_p lo_i_n lo_q_p lo_q_n cal_done nuthatch_lo
@@ -49,7 +43,7 @@ inoise_q xlo.q_p xlo.q_n dc 0 trrandom(2 100p 0 0.41u 0)
 .control
 * d_cosim allows one analysis a run: no operating point before the transient
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(cal_done) v(en) v(vdd) i(vdd) v(xlo.code5) v(xlo.code4) v(xlo.code3) v(xlo.code2) v(xlo.code1) v(xlo.code0)
-tran 5p 840n 0 5p
+tran 5p 420n 0 5p
 let lo_i = v(lo_i_p)-v(lo_i_n)
 let lo_q = v(lo_q_p)-v(lo_q_n)
 let done = v(cal_done)

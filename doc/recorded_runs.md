@@ -97,3 +97,16 @@ record. About 75 CPU-minutes a corner.
   is higher; the phase after the ramp stays in the limit, so the MSB decisions taken low hold.
   Only these four ramps were run: a slower ramp, which would put the whole search under the
   minimum supply, was not.
+
+## Chain with two calibrations
+
+`make chain-long` runs the 840 ns chain that CI ran as the chain bench up to commit 8645287
+(`benches/chain_long.sp`): the first calibration in the upper half of the band, the move to the
+lower half at 405 to 415 ns, a 20 ns en low pulse at 430 ns and the second calibration, at the
+four corners. It measures recal_phase_moved, the phase error with the upper channel's code after
+the move, which needs a finished first calibration and so is not in CI, where the first
+calibration (chain) and the recalibration (chain_recal) are separate benches. The run takes 37 to
+57 minutes a corner at a 5 ps step.
+
+The deck has not been run under this name. As the chain bench it gave 0.409 degree for
+recal_phase_moved at tt in the CI run of commit a64370b (`doc/datasheet.md`).
