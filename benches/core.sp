@@ -6,9 +6,9 @@ core: I/Q phase of the drawn core with the trim inputs at the end codes of trim_
 
 * TRIM END CODES AND DAC OUTPUT RESISTANCE
 * trim_dac's taps at codes 0, 32 and 63 (a divider of the supply, dac bench at tt)
-.param code0_i={0.0829*vdd/1.2} code0_q={0.3513*vdd/1.2}
-.param code32={0.2171*vdd/1.2}
-.param code63_i={0.3471*vdd/1.2} code63_q={0.0871*vdd/1.2}
+.param code0_i={0.0860*vdd/1.2} code0_q={0.3476*vdd/1.2}
+.param code32={0.2168*vdd/1.2}
+.param code63_i={0.3435*vdd/1.2} code63_q={0.0901*vdd/1.2}
 .param trim_rppd_l=3.6u  $ rppd w=0.5u, about 2 kohm
 
 * SUPPLY AND CONTROLS

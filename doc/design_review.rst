@@ -2,11 +2,12 @@ Design review findings
 ======================
 
 The plan was reviewed twice before design work and once after the first build. The first review
-found R1 to R12, the second S1 to S3, the review of the first build (commit c261d12) Q1 to Q8. This table keeps, for each finding, the failing case, its severity, the fix or the
+found R1 to R12, the second S1 to S3, the review of the first build (commit c261d12) Q1 to Q8,
+and the review of the second build (commit 8645287) T1 to T13. This table keeps, for each finding, the failing case, its severity, the fix or the
 reason for none, and the test or run that would fail if the fault came back. "CI" marks a
 finding whose test runs in every CI run, "recorded run" one covered by a make target outside CI
-(``doc/recorded_runs.md``). Figures are from the CI run of commit b86b388 (``signoff run`` on both
-configurations) unless the row names another run.
+(``doc/recorded_runs.md``). Figures of the R, S and Q rows are from the CI run of commit b86b388
+(``signoff run`` on both configurations), those of the T rows from the runs they name.
 
 .. list-table::
    :header-rows: 1
@@ -216,4 +217,111 @@ configurations) unless the row names another run.
      - The cells come through ``$PDK_ROOT`` in the configuration's ``spice.include``; no deck
        names a path of one machine.
      - every bench of both configurations and ``crossings/crossings.toml``.
+     - CI
+   * - T1
+     - The drawn core loses its trim when hot: core_trim_span 0.025 degree at ss_hot on the
+       extracted core, the chain with the extracted core rails at code 63 at both hot corners.
+     - serious
+     - Coupling varactors as PMOS with their gates on the centre node and drain, source and
+       well on the tank or coupling-gate net, so the centre node carries no diffusion
+       (design note "Coupling varactors with diffusion on the centre node"); window 0.086 to
+       0.348 V at 1.2 V.
+     - core_trim_span at the four corners (qvco_core); trim, calmodel and chain rows on the
+       extracted core.
+     - CI
+   * - T2
+     - The benches of nuthatch_lo hold the core's schematic, so no figure of the IP comes from
+       the drawn core.
+     - serious
+     - qvco_core has its layout key with parasitics "c" in ``signoff/nuthatch_lo.toml``;
+       ``spice/qvco_core_wires.spice`` keeps only the wires to the blocks beside the core.
+     - the netlist column of values.csv, "layout" for every row whose bench holds the core.
+     - CI
+   * - T3
+     - Gates on the centre node of NMOS varactors put the window a threshold above the tank's
+       common mode, beyond the reach of NMOS switches.
+     - serious
+     - PMOS varactors put the window below the common mode. It was derived per corner from the
+       phase against one trim input (half-way points 0.21 to 0.26 V); the NMOS switches keep at
+       least 0.30 V of overdrive at the top tap.
+     - dac bench: window ends and switch overdrive at both ends at every corner, row
+       dac_switch_overdrive (at least 0.2 V).
+     - CI
+   * - T4
+     - A reversed C-V slope would run the SAR away from quadrature.
+     - serious
+     - No reversal: a lower gate voltage on a PMOS varactor raises its capacitance, as a lower
+       source voltage did on the NMOS ones, so the phase still rises with trim_i and the DAC,
+       sar_cal and the model keep their sense.
+     - trim_monotonic; the core bench fails unless the phase rises through codes 0, 32 and 63;
+       main_corners.
+     - CI
+   * - T5
+     - The 840 ns chain at a 5 ps step can't fit CI's time.
+     - serious
+     - chain (first calibration, 420 ns) and chain_recal (channel move 50 ns after enable,
+       20 ns en pulse, recalibration, 465 ns) run side by side; the two-calibration chain stays
+       as the recorded ``make chain-long`` for recal_phase_moved.
+     - ``doc/cpu_time.rst``, the CI log, ci_time in ``signoff/pending``.
+     - CI
+   * - T6
+     - A fixed window sized for ±9 degrees at ss_hot makes the outer codes at tt steep.
+     - serious
+     - The window's ends follow the varactor threshold only through the supply divider, since
+       the threshold moves by 46 mV over the corners; the spread that remains is the height of
+       the phase curve (16 against 11 degrees for one input). The window was narrowed until the
+       extracted core spans 9 to 13 degrees in the core bench at every corner.
+     - core_trim_span at the four corners; ``make trim-sweep`` for the steps over the reachable
+       codes.
+     - CI, recorded run
+   * - T7
+     - The schematic's wire estimate loads no node that sets the trim.
+     - moderate
+     - Every bench now holds the extracted core; the schematic's estimate of the core's own
+       wiring is kept for ``--schematic`` runs only (``doc/recorded_runs.md``).
+     - the recorded ``--schematic`` trim run against the extracted one.
+     - recorded run
+   * - T8
+     - The schematics are devices joined by labels.
+     - moderate
+     - Not done in this build; listed in ``signoff/pending`` (schematics_drawn).
+     - none yet
+     - none
+   * - T9
+     - The crossings were not rerun on the final circuit.
+     - moderate
+     - Not done in this build; listed in ``signoff/pending`` (crossings_final).
+     - none yet
+     - none
+   * - T10
+     - The time-step study leaves out the corner with the smallest margin.
+     - minor
+     - The study runs the first calibration at the four corners at each candidate step against
+       a 2.5 ps reference at tt (``doc/cpu_time.rst``, "Time step").
+     - the study's table
+     - recorded run
+   * - T11
+     - The settling arithmetic of the calibration table does not close.
+     - minor
+     - The measured time constants replace the planned ones in the datasheet's calibration
+       timing. The DAC into the core now settles with a tail near 7 ns at ss_hot (design note
+       "Coupling varactors with diffusion on the centre node").
+     - detector_settling at the four corners.
+     - CI
+   * - T12
+     - The extraction's area artefact moves to the tank and coupling-gate nets.
+     - minor
+     - Each PMOS varactor's well is its own drain and source net, so a default junction added
+       by the extraction lies between two terminals of one net.
+     - the recorded core run with as set equal to ad and 3 fF more on the centre and
+       coupling-gate nodes (``doc/recorded_runs.md``).
+     - recorded run
+   * - T13
+     - The drawn core adds an I/Q error of its own (2 to 5.5 degrees before trim).
+     - serious
+     - The I and Q halves are drawn alike, every band and row reading the same from either end
+       with I and Q exchanged; twin nets carry equal wiring within 1.3%, and the largest
+       coupling between centre nets of the two cores fell from 3.3 to 0.44 fF.
+     - core_mid_error (at most 0.5 degree at code 32 without skew, the schematic under 0.01)
+       at the four corners.
      - CI

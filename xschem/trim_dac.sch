@@ -25,13 +25,13 @@ C {ipin.sym} -500 -100 0 0 {name=p18 lab=fine0}
 C {opin.sym} 2600 -330 0 0 {name=p19 lab=trim_i}
 C {opin.sym} 2400 170 0 0 {name=p20 lab=trim_q}
 T {REFERENCE} -100 -900 0 0 0.4 0.4 {}
-T {RTOP and RBOT set the window, 0.083 to 0.351 V at 1.2 V, where the
+T {RTOP and RBOT set the window, 0.086 to 0.348 V at 1.2 V, where the
 PMOS coupling varactors go from inversion towards depletion at every
 corner; a divider of vdd moves it with the tank common mode} -100 -860 0 0 0.15 0.15 {}
 N -200 -760 0 -760 {}
 N 0 -760 0 -690 {}
-C {sg13g2_pr/rppd.sym} 0 -660 0 0 {name=RTOP w=2u l=49u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {6.4 kohm: vhi = 0.351 V at 1.2 V, 133 uA} 40 -760 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 -660 0 0 {name=RTOP w=2u l=50.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {6.6 kohm: vhi = 0.348 V at 1.2 V, 130 uA} 40 -760 0 0 0.15 0.15 {}
 N 0 -630 0 -580 {}
 C {lab_pin.sym} 0 -580 0 0 {name=l1 lab=vhi}
 N 0 -580 700 -580 {}
@@ -52,8 +52,8 @@ N 0 30 450 30 {}
 C {sg13g2_pr/cap_cmim.sym} 450 60 0 0 {name=CLO model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 N 450 90 450 360 {}
 T {3.7 pF: as CHI} 490 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RBOT w=2u l=4.54u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {0.61 kohm: vlo = 0.083 V} 40 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RBOT w=2u l=4.85u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.65 kohm: vlo = 0.086 V} 40 170 0 0 0.15 0.15 {}
 N 0 130 0 360 {}
 N -200 360 2500 360 {}
 T {I SIDE, TAP(CODE), CODE = 8 SEG + FINE} 900 -900 0 0 0.4 0.4 {}
