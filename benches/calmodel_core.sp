@@ -2,7 +2,7 @@ calmodel core run: LO phase, detector and start-up against the trim code
 * en rises at 2 ns with the code at 32; the code then steps as the schedule in
 * calmodel_codes.spice says, which benches/calmodel.py writes beside this deck.
 * Band 2 with vtune at 0 (5.42 to 5.49 GHz in the trim bench) and the chain's
-* 12 fF wire load on i_p, so the model starts from a pre-trim error of several
+* 24 fF wire load on i_p, so the model starts from a pre-trim error of several
 * degrees as the chain does.
 
 * SUPPLY AND CONTROLS
@@ -58,7 +58,7 @@ xquad_q vdd 0 lo_q_p lo_q_n mixer_quad
 
 * SKEW AND TANK NOISE
 * Tank noise as in the trim bench.
-xskew i_p 0 cparasitic c=12f
+xskew i_p 0 cparasitic c=24f
 inoise_i i_p i_n dc 0 trrandom(2 100p 0 0.41u 0)
 inoise_q q_p q_n dc 0 trrandom(2 100p 0 0.41u 0)
 

@@ -1,7 +1,7 @@
 chain: the whole IP calibrating in the upper half of the band
 * en rises at 10 ns and stays high, with band 1 and vtune at -0.2 V throughout.
 * The calibration ends near 355 ns (375 ns at ss_hot, where bias_ok comes a
-* clock later) and the record at 420 ns. A 12 fF wire load on i_p gives the loop
+* clock later) and the record at 420 ns. A 24 fF wire load on i_p gives the loop
 * a phase error of several degrees to correct. The recalibration after a channel
 * move is the chain_recal bench.
 
@@ -29,7 +29,7 @@ xdone done_out cal_done vdd 0 sg13g2_buf_1
 
 * SKEW AND TANK NOISE
 * Tank noise as in the tune and trim benches.
-xskew xlo.i_p 0 cparasitic c=12f
+xskew xlo.i_p 0 cparasitic c=24f
 inoise_i xlo.i_p xlo.i_n dc 0 trrandom(2 100p 0 0.41u 0)
 inoise_q xlo.q_p xlo.q_n dc 0 trrandom(2 100p 0 0.41u 0)
 

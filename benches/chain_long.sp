@@ -6,7 +6,7 @@ chain_long: the whole IP calibrating at the top of the band, then again after a 
 * first code stays in force until en goes low for 20 ns (430 to 450 ns); that
 * pulse is shorter than the bias hold of bias_gen, so the VCOs and buffers keep
 * running while the SAR restarts. The second calibration ends near 795 ns and
-* the record at 840 ns. A 12 fF wire load on i_p gives the loop a phase error
+* the record at 840 ns. A 24 fF wire load on i_p gives the loop a phase error
 * of several degrees to correct.
 
 * SUPPLY AND CONTROLS
@@ -35,7 +35,7 @@ xdone done_out cal_done vdd 0 sg13g2_buf_1
 
 * SKEW AND TANK NOISE
 * Tank noise as in the tune and trim benches.
-xskew xlo.i_p 0 cparasitic c=12f
+xskew xlo.i_p 0 cparasitic c=24f
 inoise_i xlo.i_p xlo.i_n dc 0 trrandom(2 100p 0 0.41u 0)
 inoise_q xlo.q_p xlo.q_n dc 0 trrandom(2 100p 0 0.41u 0)
 

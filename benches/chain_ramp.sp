@@ -2,7 +2,7 @@ chain_ramp: the whole IP with en tied high while the supply ramps from 0 to vdd 
 * en follows the supply through 1 kohm and the 50 MHz clock comes through a kit
 * buffer on the same supply, so neither is stronger than the supply allows. The
 * SAR must stay in reset until bias_ok, which needs the supply detector of
-* bias_gen, and calibrate near full supply. Same 12 fF skew on i_p as the
+* bias_gen, and calibrate near full supply. Same 24 fF skew on i_p as the
 * chain bench. Band 1 with vtune at -0.2 V, the upper half of the band, as the
 * chain's first calibration. The record ends 350 ns after the ramp.
 
@@ -32,7 +32,7 @@ xquad_q vdd 0 lo_q_p lo_q_n mixer_quad
 xdone done_out cal_done vdd 0 sg13g2_buf_1
 
 * SKEW AND TANK NOISE, as in the chain bench
-xskew xlo.i_p 0 cparasitic c=12f
+xskew xlo.i_p 0 cparasitic c=24f
 inoise_i xlo.i_p xlo.i_n dc 0 trrandom(2 100p 0 0.41u 0)
 inoise_q xlo.q_p xlo.q_n dc 0 trrandom(2 100p 0 0.41u 0)
 

@@ -6,7 +6,7 @@ chain_recal: the whole IP recalibrating by a short en low pulse after a channel 
 * which is shorter than the bias hold of bias_gen, so the VCOs and buffers keep
 * running while the SAR restarts. en rises before the falling clock edge at
 * 95 ns, so the restart gains a cycle. The recalibration ends near 435 ns and the
-* record at 465 ns. Same 12 fF skew on i_p as the chain bench.
+* record at 465 ns. Same 24 fF skew on i_p as the chain bench.
 *
 * The phase with the upper channel's code after the move (recal_phase_moved)
 * needs a finished first calibration, so it is measured by the chain_long bench
@@ -38,7 +38,7 @@ xdone done_out cal_done vdd 0 sg13g2_buf_1
 
 * SKEW AND TANK NOISE
 * Tank noise as in the tune and trim benches.
-xskew xlo.i_p 0 cparasitic c=12f
+xskew xlo.i_p 0 cparasitic c=24f
 inoise_i xlo.i_p xlo.i_n dc 0 trrandom(2 100p 0 0.41u 0)
 inoise_q xlo.q_p xlo.q_n dc 0 trrandom(2 100p 0 0.41u 0)
 

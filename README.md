@@ -91,7 +91,9 @@ each with its reason; CI prints it.
 - The kit's sg13_lv subcircuits compute the junction areas and perimeters (as, ad, ps, pd) from
   w and ng when they are not given, so the schematics leave them out. The same rule turns the
   as = 0 that Magic's extraction writes on every device but one of a shared source net into
-  a second, default junction area; see `signoff/pending` (extracted_core_in_benches).
+  a second, default junction area. No node of the core whose figure depends on its junction
+  sits on such a net: the coupling varactors are PMOS whose wells are their own source and drain
+  net (design note "Coupling varactors with diffusion on the centre node").
 - There is no inductor model in the kit: `tank_coil` is the project's lumped model.
 
 ## Layout of the repository

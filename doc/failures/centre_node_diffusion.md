@@ -27,8 +27,8 @@ costs nothing.
 The sense of the trim stays as it was. A lower centre voltage raises the PMOS varactor's
 source-gate voltage and its capacitance, as a lower centre voltage did for the NMOS varactors
 with their sources on the centre node, so the phase still rises with trim_i and the DAC keeps
-trim_i = tap(code), trim_q = tap(64 - code). The window moves down by 0.12 to 0.15 V, to
-0.05 to 0.385 V at 1.2 V, where the NMOS selection switches have at least 0.26 V of overdrive at
+trim_i = tap(code), trim_q = tap(64 - code). The window moves down by about 0.12 V, to
+0.086 to 0.348 V at 1.2 V, where the NMOS selection switches have at least 0.30 V of overdrive at
 every corner (dac bench).
 
 Window derivation, schematic core bench in band 3 with one trim input stepped from 0 to 0.5 V
@@ -46,8 +46,18 @@ and the divider of vdd that sets the window follows the supply in the same sense
 ss, 5% higher at ff). A window taken from a replica of the varactor bias would move less than
 the window is wide, and was not built. What differs between corners is the height of the curve,
 16 degrees at tt against 11 at ss_hot, so no placement of a fixed-width window gives the same
-span everywhere. With the chosen window the schematic core bench spans ±13.9 degrees at tt,
-±11.0 at ss_cold, ±9.35 at ss_hot and ±13.3 at ff_hot.
+span everywhere. The width was therefore set on the extracted core, in the core bench (band 2,
+vtune 0, `signoff sim signoff/qvco_core.toml core` at the four corners):
+
+| Window at 1.2 V | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 0.050 to 0.385 V | ±15.1 | ±13.7 | ±11.3 | ±12.6 |
+| 0.075 to 0.360 V | ±13.6 | ±12.4 | ±10.1 | ±11.3 |
+| 0.083 to 0.351 V | ±13.1 | ±11.9 | ±9.7 | ±10.8 |
+
+The last step to 0.086 to 0.348 V takes about 2% more off every span; its figures are those of
+the CI run in the README. The spread of 1.35 to 1 between tt and ss_hot is what is left, against
+1.9 to 1 for the second build.
 
 The coupling path's lead stays far from the point where the strength term of the trim stops
 helping (design note "Trim range collapses when hot"). The coupling gate leads the tank node

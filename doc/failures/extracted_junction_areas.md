@@ -23,3 +23,11 @@ where the ss_hot figure is listed with a reason that starts with "tool:". The be
 signoff/nuthatch_lo.toml hold the core's schematic, with its estimated wire loads moved to
 spice/qvco_core_wires.spice because the drawn block may carry none, until the extraction writes
 areas that the kit's model reads as given.
+
+## Later
+
+The coupling varactors were redrawn as PMOS with their gates on the centre node and their wells
+on their own source and drain nets (design note "Coupling varactors with diffusion on the centre
+node"). The default junction that the extraction adds then lies between two terminals of one net,
+every bench of nuthatch_lo holds the extracted core, and the schematic stands in nowhere for the
+drawn core.
