@@ -1,5 +1,5 @@
 chain: the whole IP calibrating in the upper half of the band
-* en rises at 10 ns and stays high, with band 1 and vtune at -0.2 V throughout.
+* en rises at 10 ns and stays high, with band 0 and vtune at -0.3 V throughout.
 * The calibration ends near 355 ns (375 ns at ss_hot, where bias_ok comes a
 * clock later) and the record at 420 ns. A 24 fF wire load on i_p gives the loop
 * a phase error of several degrees to correct. The recalibration after a channel
@@ -11,12 +11,12 @@ ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd})
 ren en_drive en 1k
 vclk clk_drive 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclk clk_drive clk 100
-vtp vtp_drive 0 0.5
+vtp vtp_drive 0 0.45
 rtp vtp_drive vtune_p 1k
-vtn vtn_drive 0 0.7
+vtn vtn_drive 0 0.75
 rtn vtn_drive vtune_n 1k
 xband1 band1 0 vdd 0 sg13g2_buf_1
-xband0 band0 vdd vdd 0 sg13g2_buf_1
+xband0 band0 0 vdd 0 sg13g2_buf_1
 
 * THE IP
 xlo vdd 0 en clk vtune_p vtune_n band1 band0 lo_i_p lo_i_n lo_q_p lo_q_n cal_done nuthatch_lo

@@ -1,7 +1,7 @@
 chain_long: the whole IP calibrating at the top of the band, then again after a channel move
-* en rises at 10 ns with band 1 and vtune at -0.2 V (upper half of the band), and
+* en rises at 10 ns with band 0 and vtune at -0.3 V (upper half of the band), and
 * the first calibration ends near 355 ns (375 ns at ss_hot, where bias_ok
-* comes a clock later). From 405 to 415 ns vtune ramps to +0.2 V and band 3 is
+* comes a clock later). From 405 to 415 ns vtune ramps to +0.2 V and band 2 is
 * selected (lower half), as a synthesiser moving to another channel would. The
 * first code stays in force until en goes low for 20 ns (430 to 450 ns); that
 * pulse is shorter than the bias hold of bias_gen, so the VCOs and buffers keep
@@ -15,12 +15,12 @@ ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd} 430n {vdd} 430.1n 0 450n 0 450.1n {vdd}
 ren en_drive en 1k
 vclk clk_drive 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclk clk_drive clk 100
-vtp vtp_drive 0 pwl(0 0.5 405n 0.5 415n 0.7)
+vtp vtp_drive 0 pwl(0 0.45 405n 0.45 415n 0.7)
 rtp vtp_drive vtune_p 1k
-vtn vtn_drive 0 pwl(0 0.7 405n 0.7 415n 0.5)
+vtn vtn_drive 0 pwl(0 0.75 405n 0.75 415n 0.5)
 rtn vtn_drive vtune_n 1k
 vb1 band1_drive 0 pwl(0 0 405n 0 405.1n {vdd})
-vb0 band0_drive 0 {vdd}
+vb0 band0_drive 0 0
 xband1 band1 band1_drive vdd 0 sg13g2_buf_1
 xband0 band0 band0_drive vdd 0 sg13g2_buf_1
 

@@ -3,7 +3,7 @@ chain_ramp: the whole IP with en tied high while the supply ramps from 0 to vdd 
 * buffer on the same supply, so neither is stronger than the supply allows. The
 * SAR must stay in reset until bias_ok, which needs the supply detector of
 * bias_gen, and calibrate near full supply. Same 24 fF skew on i_p as the
-* chain bench. Band 1 with vtune at -0.2 V, the upper half of the band, as the
+* chain bench. Band 0 with vtune at -0.3 V, the upper half of the band, as the
 * chain's first calibration. The record ends 350 ns after the ramp.
 
 .param tramp=2u
@@ -15,12 +15,12 @@ ren vdd en 1k
 vclk clk_drive 0 pulse(0 1.2 5n 100p 100p 9.9n 20n)
 rclk clk_drive clk_in 100
 xclk clk clk_in vdd 0 sg13g2_buf_1
-vtp vtp_drive 0 0.5
+vtp vtp_drive 0 0.45
 rtp vtp_drive vtune_p 1k
-vtn vtn_drive 0 0.7
+vtn vtn_drive 0 0.75
 rtn vtn_drive vtune_n 1k
 xband1 band1 0 vdd 0 sg13g2_buf_1
-xband0 band0 vdd vdd 0 sg13g2_buf_1
+xband0 band0 0 vdd 0 sg13g2_buf_1
 
 * THE IP
 xlo vdd 0 en clk vtune_p vtune_n band1 band0 lo_i_p lo_i_n lo_q_p lo_q_n cal_done nuthatch_lo

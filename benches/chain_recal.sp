@@ -1,6 +1,6 @@
 chain_recal: the whole IP recalibrating by a short en low pulse after a channel move
-* en rises at 10 ns with band 1 and vtune at -0.2 V (upper half of the band). From
-* 50 to 60 ns vtune ramps to +0.2 V and band 3 is selected (lower half), as a
+* en rises at 10 ns with band 0 and vtune at -0.3 V (upper half of the band). From
+* 50 to 60 ns vtune ramps to +0.2 V and band 2 is selected (lower half), as a
 * synthesiser moving to another channel would, while the first calibration is
 * still waiting for its first strobe. en then goes low for 20 ns (70 to 90 ns),
 * which is shorter than the bias hold of bias_gen, so the VCOs and buffers keep
@@ -18,12 +18,12 @@ ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd} 70n {vdd} 70.1n 0 90n 0 90.1n {vdd})
 ren en_drive en 1k
 vclk clk_drive 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclk clk_drive clk 100
-vtp vtp_drive 0 pwl(0 0.5 50n 0.5 60n 0.7)
+vtp vtp_drive 0 pwl(0 0.45 50n 0.45 60n 0.7)
 rtp vtp_drive vtune_p 1k
-vtn vtn_drive 0 pwl(0 0.7 50n 0.7 60n 0.5)
+vtn vtn_drive 0 pwl(0 0.75 50n 0.75 60n 0.5)
 rtn vtn_drive vtune_n 1k
 vb1 band1_drive 0 pwl(0 0 50n 0 50.1n {vdd})
-vb0 band0_drive 0 {vdd}
+vb0 band0_drive 0 0
 xband1 band1 band1_drive vdd 0 sg13g2_buf_1
 xband0 band0 band0_drive vdd 0 sg13g2_buf_1
 

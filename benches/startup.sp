@@ -1,18 +1,18 @@
 startup: enable to 90% of the LO amplitude, from a seeded tank noise current
-* Band 3 with vtune_p - vtune_n = +0.2 V, near 5.25 GHz, where the tank loss is highest.
+* Band 2 with vtune at 0, near 5.3 GHz, low in the band where the tank loss is highest;
+* band 3 lies under the band at ss_cold with the extracted core.
 .param noise_sigma=1u
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
 ven en_drive 0 dc {vdd} pwl(0 0 10n 0 10.1n {vdd})
 ren en_drive en 1k
-vtp vtp_drive 0 0.7
+vtp vtp_drive 0 0.6
 rtp vtp_drive vtune_p 1k
-vtn vtn_drive 0 0.5
+vtn vtn_drive 0 0.6
 rtn vtn_drive vtune_n 1k
-vband band_drive 0 {vdd}
-xband0 band0 band_drive vdd 0 sg13g2_buf_1
-xband1 band1 band_drive vdd 0 sg13g2_buf_1
+xband1 band1 vdd vdd 0 sg13g2_buf_1
+xband0 band0 0 vdd 0 sg13g2_buf_1
 
 * TRIM CODE 32
 * A static code: seg4 and fine0 tied high, the other selects tied low.

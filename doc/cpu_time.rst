@@ -8,8 +8,13 @@ order of the rows, the longest first, and the planted faults run after every row
 Schedule
 --------
 
-Written before the full CI run of the calibration model with its 111 ns core run. The minutes
-are from the CI run of commit 145413b (below), scaled by the record length for calmodel.
+Written before the full CI run of the drawn core in every bench, with the chain split in two. The
+minutes are wall minutes of single runs on this machine with other runs beside them: chain from
+the extracted core at tt (28 minutes, ``signoff sim``), chain_recal at tt and the chain at the
+other corners on the core's schematic (24 to 27 minutes, scratch runs of the time-step study),
+trim and calmodel on the extracted core at tt and ss_hot (6 and 7 minutes), the rest from the CI
+run of commit a64370b. The extracted core adds capacitors but no nodes, and a chain run took the
+same time with it as with the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -20,36 +25,30 @@ are from the CI run of commit 145413b (below), scaled by the record length for c
      - Minutes each
      - CPU-minutes
    * - nuthatch_lo, chain
-     - 840 ns, two calibrations, logic co-simulated
+     - 420 ns, first calibration, logic co-simulated
      - 4 corners
-     - 40
-     - 162
+     - 28
+     - 112
+   * - nuthatch_lo, chain_recal
+     - 465 ns, channel move, 20 ns en pulse, recalibration
+     - 4 corners
+     - 25
+     - 100
    * - nuthatch_lo, calmodel
-     - 111 ns core run at nine codes, comparator bisection (16 short runs), model fit, two
-       model runs
+     - 111 ns core run at nine codes, comparator bisection, model fit, two model runs
      - 4 corners and 10 samples at tt
-     - 4.6
-     - 65
+     - 7, samples 5
+     - 78
    * - nuthatch_lo, trim
      - 165 ns, seven codes
      - 4 corners and 10 samples at tt
-     - 5
-     - 70
-   * - nuthatch_lo, startup
-     - .noise, then 130 ns
-     - 4 corners
-     - 6.2
-     - 25
-   * - nuthatch_lo, tune
-     - 200 ns, eight segments
-     - 4 corners
-     - 4.8
-     - 19
-   * - nuthatch_lo, dac_step
-     - 120 ns, core oscillating
-     - 4 corners
-     - 2.7
-     - 11
+     - 6, samples 5
+     - 74
+   * - nuthatch_lo, startup, tune, dac_step
+     - .noise then 130 ns; 200 ns; 120 ns
+     - 4 corners each
+     - 7, 5, 3
+     - 60
    * - nuthatch_lo, sar_flow, sar_bench, bias, comparator_check, dac
      - stock flow on one thread, Icarus, DC sweeps and short transients
      - 1, 1, then 4 corners each
@@ -58,8 +57,8 @@ are from the CI run of commit 145413b (below), scaled by the record length for c
    * - nuthatch_lo, fault preamp_input_shrunk
      - calmodel, residual_phase only
      - 4 corners, two at a time
-     - 4.6
-     - 18
+     - 7
+     - 28
    * - nuthatch_lo, faults bias_startup_branch_removed, dac_select_tied, sar_trial_kept
      - bias, dac, sar_bench
      - 4 corners, 4 corners, 1
@@ -68,17 +67,17 @@ are from the CI run of commit 145413b (below), scaled by the record length for c
    * - qvco_core, DRC, LVS, extraction, core bench and the layout fault
      - 130 ns core runs on the extracted core
      - 4 corners
-     - 3.3
-     - 19
+     - 4.5
+     - 20
 
-The rows of both configurations come to about 375 CPU-minutes, about 47 minutes on 8 cores,
-with the four chains as the longest runs (37 to 43 minutes under that load). The faults start
-after every row. The signoff command runs the four of nuthatch_lo side by side with two cores
-each, so the preamp fault takes two waves of two calmodel runs, about 9 minutes, while the
-three short faults end within half a minute. With about a minute of set-up, the schedule gives
-about 57 minutes, inside the 60 that this CI must end within but with little margin: the 111 ns
-core run has 74% of the time steps of the 150 ns one (25,500 against 34,500 at tt). The specification aims at 30;
-ci_time stays in ``signoff/pending`` with the measured time.
+The rows of both configurations come to about 447 CPU-minutes, and the faults to 29 more, 476 in
+all: about 60 minutes on 8 cores if every core is kept busy, and about 4 hours on 2. The eight
+chain runs take the eight cores for the first half hour, and the qvco_core configuration runs
+beside them; the preamp fault's calmodel runs come last, two at a time. The schedule therefore
+gives about 62 minutes, over the 60 that CI must end within and far over the 45 aimed at. The
+split itself saves no CPU time (the 840 ns chain took 37 to 57 minutes a corner); it shortens the
+longest run from about 55 to about 28 minutes. ci_time stays in ``signoff/pending`` with the
+measured time.
 
 Measured
 --------
