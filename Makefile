@@ -13,7 +13,7 @@ CELLS    := bias_gen qvco_core lo_buffer phase_detector comparator trim_dac
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all setup netlists sim main test signoff dac-step trim-sweep chain-ramp chain-long crossings datasheet-plots clean
+.PHONY: all setup netlists sim main test signoff dac-step trim-sweep trim-estimate chain-ramp chain-long crossings datasheet-plots clean
 
 all: netlists logic model layout
 
@@ -71,6 +71,20 @@ dac-step: all
 trim-sweep: all
 	$(call side_by_side,signoff sim $(CONFIG) trim_sweep --corner $$item --samples 0 \
 	  --out $(RECORDED)/trim_sweep_$$item,$(CORNERS),trim_sweep)
+
+# The trim bench on the core's schematic with spice/qvco_core_estimate.spice,
+# then on the extracted core, at each corner. A missed row is no failure here
+# (trim_step_mid is pending): the target fails when a run gives no figures.
+ESTIMATE_CORNERS := tt ss_hot
+
+trim-estimate: all
+	$(call side_by_side,failed=0; \
+	  signoff sim $(CONFIG) trim --corner $$item --samples 0 --schematic \
+	  -D core_estimate=spice/qvco_core_estimate.spice --out $(RECORDED)/trim_estimate_$$item; \
+	  signoff sim $(CONFIG) trim --corner $$item --samples 0 --out $(RECORDED)/trim_extracted_$$item; \
+	  for run in estimate extracted; do \
+	    grep -q '^trim_step_mid' $(RECORDED)/trim_$${run}_$$item/spec/values.csv || failed=1; \
+	  done; exit $$failed,$(ESTIMATE_CORNERS),trim_estimate)
 
 chain-ramp: all
 	$(call side_by_side,signoff sim $(CONFIG) chain_ramp --corner $$item --samples 0 \

@@ -79,6 +79,96 @@ split itself saves no CPU time (the 840 ns chain took 37 to 57 minutes a corner)
 longest run from about 55 to about 28 minutes. ci_time stays in ``signoff/pending`` with the
 measured time.
 
+Time step
+---------
+
+The chain's first calibration (420 ns, ``tran 5p 420n 0 5p``) was run at tt with steps of 1.25,
+2.5, 5 and 6.25 ps, and at ss_cold, ss_hot and ff_hot with 5 and 6.25 ps. These runs used the
+split deck on the circuit of commit 8645287 (the core's schematic with its wire file, 12 fF skew,
+band 1 at -0.2 V), before the core change that followed; they were scratch configurations that
+differ from the bench only in the step, one thread a run, three at a time. The 1.25 ps record has
+repeated time points, which the post refuses, and was read after dropping them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step, corner
+     - Error after (deg)
+     - Error before (deg)
+     - t_done (ns)
+     - Power (mW)
+     - Wall minutes
+   * - 1.25 ps, tt
+     - 0.355
+     - 5.800
+     - 345.23
+     - 24.232
+     - 50.0
+   * - 2.5 ps, tt (reference)
+     - 0.360
+     - 5.795
+     - 345.23
+     - 24.235
+     - 29.6
+   * - 5 ps, tt
+     - 0.396
+     - 5.545
+     - 345.23
+     - 24.238
+     - 28.4
+   * - 6.25 ps, tt
+     - 0.384
+     - 5.567
+     - 345.23
+     - 24.236
+     - 32.7
+   * - 5 ps, ss_cold
+     - 0.902
+     - 6.692
+     - 345.24
+     - 19.602
+     - 25.9
+   * - 6.25 ps, ss_cold
+     - 0.910
+     - 6.689
+     - 345.24
+     - 19.602
+     - 26.2
+   * - 5 ps, ss_hot
+     - 0.224
+     - 7.868
+     - 365.24
+     - 18.168
+     - 27.4
+   * - 6.25 ps, ss_hot
+     - 0.216
+     - 7.846
+     - 365.24
+     - 18.166
+     - 27.1
+   * - 5 ps, ff_hot
+     - 0.253
+     - 5.363
+     - 345.22
+     - 29.103
+     - 24.2
+   * - 6.25 ps, ff_hot
+     - 0.238
+     - 5.395
+     - 345.22
+     - 29.099
+     - 26.3
+
+The tolerance is a tenth of each figure's smallest margin over the four corners: 0.060 degree for
+the error after calibration (0.902 at ss_cold against 1.5), 13.5 ns for t_done, 0.58 mW for the
+power at tt. Against the 2.5 ps reference, which agrees with 1.25 ps within 0.005 degree, 5 ps
+moves the error after calibration by 0.036 degree, t_done by nothing and the power by 3 uW, all
+inside the tolerance, so the benches keep 5 ps. The error before calibration, a reported figure
+with no limit, reads 0.25 degree lower at 5 ps than in the reference. The step does not set the
+run time: the simulator's own error control takes steps of 3.4 ps on average (121,805 points in
+420 ns at tt on the extracted core), so 2.5 ps costs about as much as 5 ps and 6.25 ps saves
+nothing.
+
 Measured
 --------
 

@@ -57,8 +57,10 @@ make check    # unit tests, the logic's reset test, and `signoff run` on every c
 
 `make sim BENCH=trim CORNER=ss_cold` runs one bench at one corner. The recorded runs, outside CI
 for their time, are `make trim-sweep` (all 64 codes at the four corners), `make chain-ramp` (the
-whole chain through a 2 us supply ramp at the four corners) and `make crossings` (the shortest
-bench of each block at the specification's crossings, `crossings/crossings.toml`). `make layout`
+whole chain through a 2 us supply ramp at the four corners), `make crossings` (the shortest
+bench of each block at the specification's crossings, `crossings/crossings.toml`) and
+`make trim-estimate` (the trim bench at tt and ss_hot on the core's schematic with its wiring
+estimate, `spice/qvco_core_estimate.spice`, and on the extracted core). `make layout`
 draws the QVCO core (`layout/qvco_core.tcl`, Magic) and `make layout-picture` renders
 `doc/qvco_core_layout.png`. `make model` compiles the Verilog-A calibration model with OpenVAF,
 `make sar-bench` runs the logic's self-checking testbench, `make sar-flow` takes sar_cal through
@@ -101,7 +103,7 @@ each with its reason; CI prints it.
 | Path | Content |
 |---|---|
 | `xschem/` | leaf cells: bias_gen, qvco_core, lo_buffer, phase_detector, comparator, trim_dac |
-| `spice/` | the top level `nuthatch_lo`, the tank coil model, the core's schematic wire loads, the co-simulation wrapper of the logic |
+| `spice/` | the top level `nuthatch_lo`, the tank coil model, the wire loads between the core and its neighbours, the wiring estimate for schematic runs of the core, the co-simulation wrapper of the logic |
 | `layout/` | the Magic script of the QVCO core, the rppd marker step and the picture script |
 | `crossings/` | the configuration of the crossing runs |
 | `rtl/` | `sar_cal.sv`, the calibration logic |

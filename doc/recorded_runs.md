@@ -1,8 +1,10 @@
 # Recorded runs
 
-Runs too long for CI, each made with `signoff sim` through the make targets named below, on the
-commit that each section names (schematic netlists, the core's estimated wire loads from
-spice/qvco_core_wires.spice). Failures are recorded as they came.
+Runs too long for CI, or made once to settle a question about the drawn core, each made with
+`signoff sim` on the commit that its section names, through the make target named there where
+there is one. The trim sweep, the crossings and the chain through a supply ramp simulated the
+schematic netlists, with the core's estimated wire loads from spice/qvco_core_wires.spice. The
+last two sections say which netlist of the core they hold. Failures are recorded as they came.
 
 ## Trim sweep
 
@@ -110,3 +112,86 @@ calibration (chain) and the recalibration (chain_recal) are separate benches. Th
 
 The deck has not been run under this name. As the chain bench it gave 0.409 degree for
 recal_phase_moved at tt in the CI run of commit a64370b (`doc/datasheet.md`).
+
+## Junction areas and centre-node load of the extracted core
+
+The core bench (`signoff sim signoff/qvco_core.toml core --corner C --samples 0`) on commit
+17dbaf3 at ss_hot and ff_hot, on three netlists of the drawn core:
+
+- As extracted: the netlist that signoff extracts, with as = 0 and ps = 0 on 54 devices (three of
+  the four coupling varactors on each tank and coupling-gate net, and 30 of the 32 tuning
+  varactors).
+- Areas given: the same netlist with as and ps set equal to ad and pd on those 54 devices.
+- Areas given, 3 fF: that netlist with 3 fF more to vss on each centre node (cti_p, cti_n, ctq_p,
+  ctq_n) and each coupling-gate node (gci_p, gci_n, gcq_p, gcq_n).
+
+The last two were made from the run's netlists/qvco_core.spice by a short script and simulated
+through a copy of signoff/qvco_core.toml whose qvco_core cell has the `extracted` key, so that
+signoff matched each against the schematic before the run. The script and the copy were scratch
+files and are not kept. About 6 CPU-minutes a run.
+
+| Netlist | Corner | trim_span_deg | mid_error_deg | phase_a / phase_b (deg) | freq_ghz |
+|---|---|---|---|---|---|
+| As extracted | ss_hot | 11.339 | 0.2026 | 78.182 / 101.34 | 5.3595 |
+| Areas given | ss_hot | 11.339 | 0.2026 | 78.182 / 101.34 | 5.3595 |
+| Areas given, 3 fF | ss_hot | 11.222 | 0.1892 | 78.324 / 101.22 | 5.3617 |
+| As extracted | ff_hot | 12.632 | 0.1063 | 77.368 / 102.71 | 5.3519 |
+| Areas given | ff_hot | 12.632 | 0.1063 | 77.368 / 102.71 | 5.3519 |
+| Areas given, 3 fF | ff_hot | 12.395 | 0.1296 | 77.605 / 102.57 | 5.3524 |
+
+- Giving the areas changes no printed digit, and the waveforms of the two runs differ by at most
+  9 nV. For these single-finger devices the kit's sg13_lv subcircuits replace as = 0 by
+  as = w · 0.34 um and ps = 2 (w + 0.34 um), which are the ad and pd that Magic writes, so both
+  netlists hold the same devices.
+- The default areas sit on PMOS varactors whose n-well is the same net as their source and drain,
+  so a junction added by the extraction lies between two terminals of one net and carries no
+  charge. The same holds for the one device of each net to which Magic gives the large area
+  (41.1 um2 on a tank net, 19.1 um2 on a coupling-gate net). Only the NMOS tuning varactors, with
+  their bulk on vss, keep a real extra junction, on vtune_p, a control node fed through 1 kohm,
+  and it is alike in all three netlists.
+- 3 fF on each centre and coupling-gate node, a fifth to a quarter of the 11.5 to 14.2 fF of
+  wiring that the extraction finds there, takes 0.12 degree of span at ss_hot and 0.24 at ff_hot
+  and moves the mid-code error by at most 0.023 degree. core_trim_span keeps more than 5 degrees of margin
+  at both corners.
+
+## Schematic core with its wiring estimate
+
+`make trim-estimate` on commit 17dbaf3 with the estimate added to it (spice/qvco_core_estimate.spice
+and the core_estimate entry of signoff/nuthatch_lo.toml): the trim bench at tt and ss_hot on the
+core's schematic with the estimate (`signoff sim signoff/nuthatch_lo.toml trim --schematic
+-D core_estimate=spice/qvco_core_estimate.spice`), then on the extracted core (the same command
+without `--schematic` and `-D`). The estimate loads the schematic's tank, centre, coupling-gate
+and PMOS-gate nets with each net's wiring capacitance to vss in the extraction. Two more rows
+come from the same commands at the same commit and corners: the schematic with
+spice/qvco_core_wires.spice alone (`--schematic`, no `-D`), and a first version of the estimate
+that took each net's whole wiring capacitance to vss, its coupling to other nets included (82 to
+88 fF on a tank net, 11.5 to 14.2 fF on a centre or coupling-gate net, 26 to 28 fF on a PMOS
+gate). About 8 CPU-minutes a run.
+
+| Corner | Core | phase_low (deg) | phase_high (deg) | detector_gain (mV/deg) | settle_codes | step_mid (deg) | freq (GHz) |
+|---|---|---|---|---|---|---|---|
+| tt | schematic, no estimate | 74.964 | 104.53 | 5.671 | 0.009 | 0.678 | 5.434 to 5.446 |
+| tt | schematic, whole wiring to vss | 74.948 | 104.36 | 5.731 | 0.037 | 0.689 | 5.225 to 5.237 |
+| tt | schematic, estimate | 74.735 | 104.33 | 5.694 | 0.111 | 0.669 | 5.347 to 5.359 |
+| tt | extracted | 74.402 | 105.11 | 5.683 | 0.070 | 0.678 | 5.333 to 5.344 |
+| ss_hot | schematic, no estimate | 78.648 | 100.76 | 4.654 | 0.054 | 0.451 | 5.443 to 5.453 |
+| ss_hot | schematic, whole wiring to vss | 79.866 | 99.30 | 4.612 | 0.109 | 0.426 | 5.210 to 5.220 |
+| ss_hot | schematic, estimate | 78.843 | 100.09 | 4.635 | 0.016 | 0.437 | 5.345 to 5.356 |
+| ss_hot | extracted | 78.023 | 100.90 | 4.684 | 0.118 | 0.466 | 5.326 to 5.336 |
+
+- With the estimate the schematic runs within 20 MHz of the extracted core at both corners,
+  against 100 to 120 MHz above it with no estimate. The whole wiring taken to vss put it 110 to
+  120 MHz below. Most of a tank net's wiring couples it to other nets (50 of the 82 fF on i_p,
+  13 fF of it to i_n), and the schematic's devices differ from the extracted ones as well, so the
+  estimate's values were chosen by this comparison, not derived.
+- No load to ground reproduces the extracted trim range. The extraction puts 3.0 to 3.1 fF between
+  each centre node and each outer net of its varactors, in parallel with them, and the extracted core
+  reaches the widest range. With the estimate the schematic reads each end up to 0.8 degree short
+  of the extracted core, at both corners, which is on the safe side for trim_phase_low and
+  trim_phase_high.
+- detector_gain with the estimate is within 1.1% of the extracted core, and step_mid within
+  0.03 degree. In every netlist detector_gain misses at ss_hot and step_mid at both corners, as
+  `signoff/pending` lists. settle_codes scatters from 0.01 to 0.12 code with no order among the
+  four netlists, all within the 0.25 of detector_settling.
+- The estimate serves the benches that hold the core as xcore at the top level. The chain holds it
+  inside nuthatch_lo, and crossings/crossings.toml still simulates the schematic with no estimate.
