@@ -172,6 +172,60 @@ nothing.
 Measured
 --------
 
+The CI run of commit 0979df6 (the drawn core in every bench, the chain split in two) ended green in
+96 minutes (02:43 to 04:20), ``.ci/run`` on a clean clone with an empty HOME. The rows of
+nuthatch_lo took 85 minutes (5090 s) and its faults 10 minutes (609 s); qvco_core passed beside
+it (its rows 428 s). For the first 22 minutes four scratch simulations ran beside CI, so twelve
+processes shared the eight cores, and the four chain runs, which started then, took 33 to 40
+minutes. chain_recal started only 48 minutes in: its rows are the project's own, and signoff
+starts the runs in the order of the rows, the locked file's first, so it waited behind calmodel,
+trim, startup, tune, dac_step and the short benches. Wall minutes of each run, from its folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - chain
+     - 39
+     - 40
+     - 33
+     - 34
+   * - chain_recal
+     - 34
+     - 27
+     - 23
+     - 34
+   * - trim (samples 6 each)
+     - 5
+     - 6
+     - 5
+     - 6
+   * - startup
+     - 8
+     - 8
+     - 8
+     - 8
+   * - tune
+     - 7
+     - 7
+     - 6
+     - 7
+   * - dac_step
+     - 4
+     - 4
+     - 4
+     - 4
+
+With no other load the schedule's 476 CPU-minutes still need about 60 minutes on 8 cores, and
+chain_recal's late start adds about 25. What would bring CI under 60 minutes is less CPU in the
+two chain decks (each takes about 120,000 time points of about 14 ms) and a start for
+chain_recal in the first wave; neither is done here.
+
+
 The CI run of commit a64370b (calmodel's 111 ns core run) ended green in 67.0 minutes (17:58 to
 19:05, 4021 s), ``.ci/run`` on a clean clone with an empty HOME and nothing else running. The
 rows of nuthatch_lo took 59.3 minutes (3557 s), its faults 7.5 minutes (450 s); qvco_core ended

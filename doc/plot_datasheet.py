@@ -7,6 +7,7 @@ the spec/table.md of RUN and of CORE_RUN (the folder of qvco_core).
 """
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -154,19 +155,38 @@ def model_against_transistors(run, out):
     save(figure, out, "model.png")
 
 
-def source(about, status, drawn):
+# Benches that hold the extracted core; the others hold no part of it.
+CORE_BENCHES = {"chain", "chain_recal", "calmodel", "trim", "startup", "tune", "dac_step", "core"}
+
+
+def benches_by_about():
+    """The bench of each row, by its about text, from the two configurations."""
+    found = {}
+    for name in ("nuthatch_lo.limits.toml", "nuthatch_lo.toml", "qvco_core.limits.toml",
+                 "qvco_core.toml"):
+        path = Path(__file__).resolve().parents[1] / "signoff" / name
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            if "about" in row and "figure" in row:
+                found[row["about"]] = row["figure"].split(".")[0]
+    return found
+
+
+def source(about, status, drawn, bench=None):
     if drawn:
         return "extracted layout"
     if "(model" in about or about.startswith("Model"):
-        return "model, fitted to the schematic"
+        return "model, fitted to the extracted core"
     if "sar_bench" in about.lower() or "testbench" in about or "Icarus" in about:
         return "RTL (Icarus)"
     if "OpenROAD" in about or "slack" in about or "derate" in about:
         return "RTL (stock flow)"
+    if bench in CORE_BENCHES:
+        return "extracted layout, other blocks schematic"
     return "schematic" if "schematic" in status else ""
 
 
 def rows(run, core_run):
+    bench_of = benches_by_about()
     print("| Row | Limit | Worst | Corner | Source | Status |")
     print("|---|---|---|---|---|---|")
     for folder, drawn in ((run, False), (core_run, True)):
@@ -180,7 +200,7 @@ def rows(run, core_run):
             about, limit, worst, unit, where, _, _, status = cells
             value = f"{worst} {unit}".strip() if worst else "not measured"
             bound = "reported" if limit == "no limit" else f"{limit} {unit}".strip()
-            origin = source(about, status, drawn)
+            origin = source(about, status, drawn, bench_of.get(about))
             if origin == "RTL (stock flow)":
                 where = "slow and fast Liberty"
             elif origin == "RTL (Icarus)":

@@ -13,51 +13,56 @@ it, with the main curves.
 
 ## Results
 
-Figures are from the CI run of commit a64370b (`.ci/run` on a clean clone, `signoff run` on both
-configurations, 67.0 minutes on a host that ran the unchanged chain bench 33% slower than in the
-58.5-minute run of commit 145413b; `doc/cpu_time.rst`). The worst of the four corners is given;
-"tt, 10 samples" is the fixed-seed mismatch run. Both verdicts are `SIGNOFF OPEN`: every failing
-item stands in `signoff/pending`, and all five planted faults were caught. The datasheet has every
-row.
+Figures are from the CI run of commit 0979df6 (`.ci/run` on a clean clone with an empty HOME,
+`signoff run` on both configurations, 96 minutes; `doc/cpu_time.rst`). Every bench that holds
+qvco_core simulates its extracted layout (Magic, wiring capacitance), with the other blocks as
+schematics. The worst of the four corners is given; "tt, 10 samples" is the fixed-seed mismatch
+run. nuthatch_lo ends `SIGNOFF OPEN`, every failing item standing in `signoff/pending`, and
+qvco_core `SIGNOFF PASS`; all five planted faults were caught. The datasheet has every row.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| tuning_low, tuning_high, contiguous range | 5.15 to 5.85 GHz | 4.905 to 6.244 GHz | ss_cold, ff_hot | schematic |
-| trim_phase_low, trim_phase_high, codes 0 and 63 | 84 and 96 deg | 76.40 and 103.24 deg | ss_hot | schematic |
-| startup_time, enable to 90% of the LO | at most 50 ns | 37.0 ns | ss_hot | schematic |
-| amp_imbalance, over the trim codes | at most 0.5 dB | 0.329 dB | ss_hot | schematic |
-| amp_imbalance_mismatch | at most 0.5 dB | 0.147 dB | tt, 10 samples | schematic |
-| cal_done_time, enable to cal_done | at most 500 ns | 365.2 ns | ss_hot | schematic |
-| residual_phase, after calibration | at most 1.5 deg | 0.772 deg | ss_hot | model |
-| residual_phase_mismatch | at most 1.5 deg | 0.741 deg | tt, 10 samples | model |
-| model_agreement, held-out codes | at most 1 deg | 0.194 deg | ff_hot | model against schematic |
-| main_typical, main_corners, whole chain after calibration | at most 1.5 deg | 0.389, 0.908 deg | tt, ss_cold | schematic |
-| power, calibration running | at most 30 mW | 24.24 mW | tt | schematic |
+| tuning_low, tuning_high, contiguous range | 5.15 to 5.85 GHz | 4.851 to 5.983 GHz | ff_hot, ss_cold | extracted core |
+| trim_phase_low, trim_phase_high, codes 0 and 63 | 84 and 96 deg | 79.94 and 98.97 deg | ss_hot | extracted core |
+| core_trim_span, drawn core alone | at least 6 deg | 9.48 deg (12.85 at tt) | ss_hot | extracted core |
+| core_mid_error, code 32 without skew | at most 0.5 deg | 0.205 deg | ss_hot | extracted core |
+| startup_time, enable to 90% of the LO | at most 50 ns | 36.9 ns | ss_hot | extracted core |
+| amp_imbalance, over the trim codes | at most 0.5 dB | 0.259 dB | ss_hot | extracted core |
+| amp_imbalance_mismatch | at most 0.5 dB | 0.131 dB | tt, 10 samples | extracted core |
+| cal_done_time, enable to cal_done | at most 500 ns | 365.2 ns | ss_hot | extracted core |
+| main_typical, main_corners, whole chain after calibration | at most 1.5 deg | 0.222, 0.336 deg | tt, ff_hot | extracted core |
+| recal_phase, after a channel move and an en pulse | at most 1.5 deg | 0.370 deg | ff_hot | extracted core |
+| power, calibration running | at most 30 mW | 24.18 mW | tt | extracted core |
+| residual_phase, after calibration | at most 1.5 deg | 0.406 deg | ss_hot | model, fitted to the extracted core |
+| residual_phase_mismatch | at most 1.5 deg | 1.130 deg | tt, 10 samples | model, fitted to the extracted core |
+| model_agreement, held-out codes | at most 1 deg | 0.054 deg | tt | model against the extracted core |
 | logic bench: failures, cases, unknowns after reset | 0, at least 64, 0 | 0, 173, 0 | none | RTL (Icarus) |
 | logic flow: route violations, setup and hold slack, derate | 0, 0 ns, 0 ns, 5% | 0, 3.58 ns, 0.125 ns, 5% | slow and fast Liberty | RTL (stock flow) |
-| core_trim_span, drawn core alone | at least 6 deg | 0.025 deg (11.7 at tt) | ss_hot | extracted layout, open (tool) |
-| detector_gain, settled | at least 5 mV/deg | 4.06 mV/deg | ss_cold | schematic, open |
-| trim_step_mid, codes 31 to 33 | at most 0.4 deg | 0.968 deg | ss_cold | schematic, open |
-| dac_settling, DAC outputs into the core | at most 1 ns | 9.27 ns | ss_hot | schematic, open |
+| detector_gain, settled | at least 5 mV/deg | 4.12 mV/deg | ss_cold | extracted core, open |
+| trim_step_mid, codes 31 to 33 | at most 0.4 deg | 0.522 deg | tt | extracted core, open |
+| dac_settling, DAC outputs into the core | at most 1 ns | 14.0 ns | ff_hot | extracted core, open |
 
-The trim and dac_step benches run in band 2 at 5.42 to 5.49 GHz, calmodel in band 2 at 5.41 to
-5.49 GHz, the startup bench in
-band 3 at 5.24 to 5.32 GHz, and the chain calibrates at 5.56 to 5.74 GHz, moves to 5.20 to
-5.30 GHz and calibrates again; each bench prints the frequency it measured and no figure outside
-the band. Recorded runs outside CI are in `doc/recorded_runs.md`.
+The first calibration runs at 5.58 to 5.78 GHz (band 0, -0.3 V), the recalibration at 5.34 to
+5.42 GHz (band 2, +0.2 V), trim, dac_step, calmodel, startup and the core bench in band 2 at
+5.30 to 5.36 GHz; each bench prints the frequency it measured and no figure outside the band.
+The residual over the mismatch run (1.13 degree, sample 1) misses the 0.7 degree stretch row,
+which gates nothing, as does the 6 GHz stretch row of the tuning range, missed at ss_cold
+(5.98 GHz). Recorded runs outside CI are in `doc/recorded_runs.md`.
 
 ## Use
 
 On a fresh machine with the EDA tools and the kit under `$PDK_ROOT`:
 
 ```
-make main     # builds everything, runs the whole chain at tt: phase before and after, time to cal_done
+make main     # builds everything, runs the first calibration at tt: phase before and after, time to cal_done
 make check    # unit tests, the logic's reset test, and `signoff run` on every configuration
 ```
 
 `make sim BENCH=trim CORNER=ss_cold` runs one bench at one corner. The recorded runs, outside CI
 for their time, are `make trim-sweep` (all 64 codes at the four corners), `make chain-ramp` (the
-whole chain through a 2 us supply ramp at the four corners), `make crossings` (the shortest
+whole chain through a 2 us supply ramp at the four corners), `make chain-long` (the 840 ns chain
+with both calibrations, for the phase with the upper channel's code after the move),
+`make crossings` (the shortest
 bench of each block at the specification's crossings, `crossings/crossings.toml`) and
 `make trim-estimate` (the trim bench at tt and ss_hot on the core's schematic with its wiring
 estimate, `spice/qvco_core_estimate.spice`, and on the extracted core). `make layout`

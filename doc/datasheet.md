@@ -78,10 +78,11 @@ is too long for CI. The model holds these equations, all in continuous time:
 - comparator: a tanh of det + cmp_offset, latched on the rise of strobe as the SR latch does.
 
 The calmodel bench (`benches/calmodel.py`) fits these parameters at each corner and mismatch
-sample from short transistor runs of the same corner and sample, all on the schematics:
+sample from short transistor runs of the same corner and sample, with the extracted core and
+the other blocks as schematics:
 
 - a 111 ns run of bias_gen, trim_dac, qvco_core with its coils and wire loads, the buffers, the
-  detector and the comparator as its load, with the chain's 12 fF skew on one tank node, at
+  detector and the comparator as its load, with the chain's 24 fF skew on one tank node, at
   nine codes in band 2. Codes 0, 16, 24, 32, 40, 48 and 63 fit the DAC, the phase polynomial
   and the detector, and codes 20 and 52 are held out. The detector's settled level at each code and the two poles
   of its step response come from one least-squares fit of the whole detector record, so the
@@ -118,28 +119,30 @@ strobe, not by a clock-gating check.
 
 ## Results
 
-Every row of the specification, and the project's own rows, from the CI run of commit a64370b
+Every row of the specification, and the project's own rows, from the CI run of commit 0979df6
 (`.ci/run` on a clean clone, `signoff run` on both configurations). "Worst" is the worst value
 over the corners (and the ten mismatch samples where the row has them), and "Corner" is where it
-lies. The source says what was simulated: the schematic (every block as transistors, with
-estimated wire loads), the calibration model fitted to the schematic at that corner and sample,
-the extracted layout of the drawn core, or the RTL. The status column is the signoff command's
+lies. The source says what was simulated: the extracted layout of the drawn core with the other
+blocks as schematics (every block as transistors, with estimated loads on the wires between
+blocks), the schematic alone where the bench holds no part of the core, the calibration model
+fitted to the extracted core at that corner and sample, or the RTL. The signoff command's status
+reads "on the schematic" wherever a bench also holds schematic blocks. The status column is the signoff command's
 own. The table was printed by `python3 doc/plot_datasheet.py --rows` from that run's
 `spec/table.md` files and pasted here.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Whole IP with the SAR co-simulated: I/Q phase error after calibration | at most 1.5 deg | 0.38924 deg | tt | schematic | met on the schematic |
-| Whole IP with the SAR co-simulated: I/Q phase error after calibration, every corner | at most 1.5 deg | 0.90765 deg | ss_cold | schematic | met on the schematic |
-| Whole IP: I/Q phase error before calibration (reported) | reported | 5.5434 deg | tt | schematic | measured on the schematic (stretch) |
-| Enable to the calibration-done flag | at most 500 ns | 365.24 ns | ss_hot | schematic | met on the schematic |
-| Supply power with calibration running | at most 30 mW | 24.238 mW | tt | schematic | met on the schematic |
-| Residual I/Q phase error after calibration (model) | at most 1.5 deg | 0.77182 deg | ss_hot | model, fitted to the schematic | met on the schematic |
-| Residual I/Q phase error after calibration over a fixed-seed mismatch run (model) | at most 1.5 deg | 0.74089 deg | tt sample 9 | model, fitted to the schematic | met on the schematic |
-| Residual I/Q phase error after calibration, stretch goal (model) | at most 0.7 deg | 0.77182 deg | ss_hot | model, fitted to the schematic | missed on the schematic (stretch) |
-| Residual I/Q phase error over the mismatch run, stretch goal (model) | at most 0.7 deg | 0.74089 deg | tt sample 9 | model, fitted to the schematic | missed on the schematic (stretch) |
-| I/Q phase error before calibration (model, reported) | reported | 6.2177 deg | tt | model, fitted to the schematic | measured on the schematic (stretch) |
-| Model phase-versus-code curve against the transistors, largest difference | at most 1 deg | 0.19353 deg | ff_hot | model, fitted to the schematic | met on the schematic |
+| Whole IP with the SAR co-simulated: I/Q phase error after calibration | at most 1.5 deg | 0.22241 deg | tt | extracted layout, other blocks schematic | met on the schematic |
+| Whole IP with the SAR co-simulated: I/Q phase error after calibration, every corner | at most 1.5 deg | 0.33639 deg | ff_hot | extracted layout, other blocks schematic | met on the schematic |
+| Whole IP: I/Q phase error before calibration (reported) | reported | 5.0088 deg | tt | extracted layout, other blocks schematic | measured on the schematic (stretch) |
+| Enable to the calibration-done flag | at most 500 ns | 365.24 ns | ss_hot | extracted layout, other blocks schematic | met on the schematic |
+| Supply power with calibration running | at most 30 mW | 24.183 mW | tt | extracted layout, other blocks schematic | met on the schematic |
+| Residual I/Q phase error after calibration (model) | at most 1.5 deg | 0.40598 deg | ss_hot | model, fitted to the extracted core | met on the schematic |
+| Residual I/Q phase error after calibration over a fixed-seed mismatch run (model) | at most 1.5 deg | 1.1296 deg | tt sample 1 | model, fitted to the extracted core | met on the schematic |
+| Residual I/Q phase error after calibration, stretch goal (model) | at most 0.7 deg | 0.40598 deg | ss_hot | model, fitted to the extracted core | met on the schematic (stretch) |
+| Residual I/Q phase error over the mismatch run, stretch goal (model) | at most 0.7 deg | 1.1296 deg | tt sample 1 | model, fitted to the extracted core | missed on the schematic (stretch) |
+| I/Q phase error before calibration (model, reported) | reported | 5.0466 deg | tt | model, fitted to the extracted core | measured on the schematic (stretch) |
+| Model phase-versus-code curve against the transistors, largest difference | at most 1 deg | 0.053653 deg | tt | model, fitted to the extracted core | met on the schematic |
 | Stock OpenROAD flow: DRC and antenna violations after routing | at most 0 | 0 | slow and fast Liberty | RTL (stock flow) | met |
 | Worst setup slack over the slow and fast corners | at least 0 ns | 3.5839 ns | slow and fast Liberty | RTL (stock flow) | met |
 | Worst hold slack over the slow and fast corners | at least 0 ns | 0.1251 ns | slow and fast Liberty | RTL (stock flow) | met |
@@ -147,42 +150,43 @@ own. The table was printed by `python3 doc/plot_datasheet.py --rows` from that r
 | Self-checking SAR testbench around the behavioural model: failed checks | at most 0 | 0 | none (logic) | RTL (Icarus) | met |
 | Self-checking SAR testbench: cases checked | at least 64 | 173 | none (logic) | RTL (Icarus) | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 | none (logic) | RTL (Icarus) | met |
-| I/Q amplitude imbalance at the mixer gates, worst over the trim codes | at most 0.5 dB | 0.32939 dB | ss_hot | schematic | met on the schematic |
-| I/Q amplitude imbalance over a fixed-seed mismatch run | at most 0.5 dB | 0.14745 dB | tt sample 4 | schematic | met on the schematic |
-| Enable to 90% of the final LO amplitude, worst of I and Q | at most 50 ns | 36.986 ns | ss_hot | schematic | met on the schematic |
+| I/Q amplitude imbalance at the mixer gates, worst over the trim codes | at most 0.5 dB | 0.25864 dB | ss_hot | extracted layout, other blocks schematic | met on the schematic |
+| I/Q amplitude imbalance over a fixed-seed mismatch run | at most 0.5 dB | 0.1312 dB | tt sample 3 | extracted layout, other blocks schematic | met on the schematic |
+| Enable to 90% of the final LO amplitude, worst of I and Q | at most 50 ns | 36.913 ns | ss_hot | extracted layout, other blocks schematic | met on the schematic |
 | Self-biased reference reaches 90% of its final current, from enable and from a slow supply ramp | at most 50 ns | 13.357 ns | ss_hot | schematic | met on the schematic |
-| Lower I/Q phase difference reached by the trim code (the smaller of codes 0 and 63) | at most 84 deg | 76.401 deg | ss_hot | schematic | met on the schematic |
-| Upper I/Q phase difference reached by the trim code (the larger of codes 0 and 63) | at least 96 deg | 103.24 deg | ss_hot | schematic | met on the schematic |
-| I/Q phase error at the mid code, before trim (reported) | reported | 0.0052 deg | tt | schematic | measured on the schematic (stretch) |
-| Lower end of the contiguous range covered by the four bands over the control range | at most 5.15 GHz | 4.9047 GHz | ss_cold | schematic | met on the schematic |
-| Upper end of the contiguous range covered by the four bands over the control range | at least 5.85 GHz | 6.2443 GHz | ff_hot | schematic | met on the schematic |
-| Lower end of the tuning range, stretch goal | at most 5 GHz | 4.9047 GHz | ss_cold | schematic | met on the schematic (stretch) |
-| Upper end of the tuning range, stretch goal | at least 6 GHz | 6.2443 GHz | ff_hot | schematic | met on the schematic (stretch) |
-| I/Q phase error after a recalibration by a 20 ns en low pulse, the channel moved from the upper to the lower half of the band | at most 1.5 deg | 0.38207 deg | tt | schematic | met on the schematic |
-| Smallest LO amplitude at the mixer gates from the fall of the en pulse to 20 ns after its rise | at least 0.5 V | 0.78452 V | ss_hot | schematic | met on the schematic |
-| I/Q phase error with the code of the upper channel after the move to the lower channel (reported) | reported | 0.40888 deg | tt | schematic | measured on the schematic (stretch) |
-| Detector at the strobe, 30 ns after a 16-code move, against its settled value, in codes | at most 0.25 codes | 0.03469 codes | ss_cold | schematic | met on the schematic |
-| Settled detector output per degree between codes 0 and 63, the gain the residual budget assumes | at least 5 mV/deg | 4.0636 mV/deg | ss_cold | schematic | missed on the schematic |
-| Largest phase step between codes 31, 32 and 33 | at most 0.4 deg | 0.96842 deg | ss_cold | schematic | missed on the schematic |
-| 1 when the phase rises with the code over codes 0, 16, 31, 32, 33, 48 and 63 | at least 1 | 1 | tt | schematic | met on the schematic |
-| Largest step of trim_i or trim_q between neighbouring codes | at most 1.25 LSB | 1 LSB | tt | schematic | met on the schematic |
-| Smallest step of trim_i or trim_q between neighbouring codes | at least 0.75 LSB | 0.9998 LSB | ff_hot | schematic | met on the schematic |
-| Code step 32 to 48 or 48 to 40 to a quarter LSB at the DAC outputs, into the oscillating core | at most 1 ns | 9.27 ns | ss_hot | schematic | missed on the schematic |
+| Lower I/Q phase difference reached by the trim code (the smaller of codes 0 and 63) | at most 84 deg | 79.94 deg | ss_hot | extracted layout, other blocks schematic | met on the schematic |
+| Upper I/Q phase difference reached by the trim code (the larger of codes 0 and 63) | at least 96 deg | 98.967 deg | ss_hot | extracted layout, other blocks schematic | met on the schematic |
+| I/Q phase error at the mid code, before trim (reported) | reported | 0.0056942 deg | tt | extracted layout, other blocks schematic | measured on the schematic (stretch) |
+| Lower end of the contiguous range covered by the four bands over the control range | at most 5.15 GHz | 4.8509 GHz | ff_hot | extracted layout, other blocks schematic | met on the schematic |
+| Upper end of the contiguous range covered by the four bands over the control range | at least 5.85 GHz | 5.9825 GHz | ss_cold | extracted layout, other blocks schematic | met on the schematic |
+| Lower end of the tuning range, stretch goal | at most 5 GHz | 4.8509 GHz | ff_hot | extracted layout, other blocks schematic | met on the schematic (stretch) |
+| Upper end of the tuning range, stretch goal | at least 6 GHz | 5.9825 GHz | ss_cold | extracted layout, other blocks schematic | missed on the schematic (stretch) |
+| I/Q phase error after a recalibration by a 20 ns en low pulse, the channel moved from the upper to the lower half of the band | at most 1.5 deg | 0.36953 deg | ff_hot | extracted layout, other blocks schematic | met on the schematic |
+| Smallest LO amplitude at the mixer gates from the fall of the en pulse to 20 ns after its rise | at least 0.5 V | 0.77689 V | ss_hot | extracted layout, other blocks schematic | met on the schematic |
+| Detector at the strobe, 30 ns after a 16-code move, against its settled value, in codes | at most 0.25 codes | 0.11501 codes | ss_hot | extracted layout, other blocks schematic | met on the schematic |
+| Settled detector output per degree between codes 0 and 63, the gain the residual budget assumes | at least 5 mV/deg | 4.115 mV/deg | ss_cold | extracted layout, other blocks schematic | missed on the schematic |
+| Largest phase step between codes 31, 32 and 33 | at most 0.4 deg | 0.52192 deg | tt | extracted layout, other blocks schematic | missed on the schematic |
+| 1 when the phase rises with the code over codes 0, 16, 31, 32, 33, 48 and 63 | at least 1 | 1 | tt | extracted layout, other blocks schematic | met on the schematic |
+| Largest step of trim_i or trim_q between neighbouring codes | at most 1.25 LSB | 1.0009 LSB | ff_hot | schematic | met on the schematic |
+| Least overdrive of a selection switch at the top of the window, the lower end having more | at least 0.2 V | 0.30077 V | ss_cold | schematic | met on the schematic |
+| Smallest step of trim_i or trim_q between neighbouring codes | at least 0.75 LSB | 0.99498 LSB | ff_hot | schematic | met on the schematic |
+| Code step 32 to 48 or 48 to 40 to a quarter LSB at the DAC outputs, into the oscillating core | at most 1 ns | 14.02 ns | ff_hot | extracted layout, other blocks schematic | missed on the schematic |
 | 1 when each of five strobes resolves a 1 mV input of alternating sign | at least 1 | 1 | tt | schematic | met on the schematic |
 | Largest time from the strobe's rise to the decision at mid supply | at most 10 ns | 0.6708 ns | ss_cold | schematic | met on the schematic |
-| Smaller of the two excursions of the I/Q phase from 90 degrees with the trim inputs at the end-code voltages of trim_dac through its output resistance; extracted core with its coils, bias_gen and the buffers as its load | at least 6 deg | 0.025483 deg | ss_hot | extracted layout | missed |
+| Smaller of the two excursions of the I/Q phase from 90 degrees with the trim inputs at the end-code voltages of trim_dac through its output resistance; extracted core with its coils, bias_gen and the buffers as its load | at least 6 deg | 9.4838 deg | ss_hot | extracted layout | met |
+| I/Q error of the extracted core at code 32, no skew on any node | at most 0.5 deg | 0.20534 deg | ss_hot | extracted layout | met |
 
-Rows missed and still open, with their reasons, are in `signoff/pending`: detector_gain,
-trim_step_mid and dac_settling on the schematic, and core_trim_span on the extracted core, where
-Magic's extraction gives most varactors a second, default junction area. Both stretch rows of the
-0.7 degree residual are missed on the model, at ss_hot (0.77 degree) and in one of the ten
-samples (0.74 degree); stretch rows gate nothing. model_agreement compares the model with the schematic transistors, not the
-extracted ones (`signoff/pending`, extracted_core_in_benches).
+Rows missed and still open, with their reasons, are in `signoff/pending`: detector_gain
+(4.12 mV/deg at ss_cold), trim_step_mid (0.52 degree at tt) and dac_settling (11.7 to 14.0 ns).
+The 0.7 degree stretch row of the residual is met at the four corners (0.41 degree at ss_hot) and
+missed over the mismatch run (1.13 degree, sample 1 at tt), and the 6 GHz stretch row of the
+tuning range is missed at ss_cold (5.98 GHz); stretch rows gate nothing.
 
 ## Curves
 
 The curves are drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the records of
-the CI run of commit a64370b and of `make trim-sweep`; the script simulates nothing.
+the CI run of commit 0979df6 (tuning, start-up, calibration, model) and of `make trim-sweep`
+(phase against code, an earlier circuit); the script simulates nothing.
 
 ![Tuning at the control ends](plots/tuning.png)
 
@@ -193,7 +197,8 @@ drawn as a straight line between its two points.
 
 `make trim-sweep`, all 64 codes in band 3 (5.19 to 5.29 GHz), at tt and ss_hot on the circuit of
 commit c63d676 and at ss_cold and ff_hot on commit 4a11128, which has the same circuit
-(`doc/recorded_runs.md`).
+(`doc/recorded_runs.md`). This is the second build's core with NMOS coupling varactors; the
+sweep has not been rerun on the PMOS varactors and the extracted core.
 
 ![Start-up envelope](plots/startup.png)
 
@@ -203,7 +208,7 @@ commit c63d676 and at ss_cold and ff_hot on commit 4a11128, which has the same c
 
 ![Drawn core](qvco_core_layout.png)
 
-The drawn QVCO core (115.3 by 207.8 um), rendered by `make layout-picture`.
+The drawn QVCO core (133.0 by 221.2 um), rendered by `make layout-picture`.
 
 ## Noise
 
