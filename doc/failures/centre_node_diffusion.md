@@ -55,8 +55,9 @@ vtune 0, `signoff sim signoff/qvco_core.toml core` at the four corners):
 | 0.075 to 0.360 V | ±13.6 | ±12.4 | ±10.1 | ±11.3 |
 | 0.083 to 0.351 V | ±13.1 | ±11.9 | ±9.7 | ±10.8 |
 
-The last step to 0.086 to 0.348 V takes about 2% more off every span; its figures are those of
-the CI run in the README. The spread of 1.35 to 1 between tt and ss_hot is what is left, against
+The last step, to 0.086 to 0.348 V, took about 2% more off every span: ±12.85 at tt, ±11.73 at
+ss_cold, ±9.48 at ss_hot and ±10.63 at ff_hot in the CI run of commit 0979df6, where the same
+core's error at code 32 without skew is at most 0.21 degree (core_mid_error). The spread of 1.35 to 1 between tt and ss_hot is what is left, against
 1.9 to 1 for the second build.
 
 The coupling path's lead stays far from the point where the strength term of the trim stops
@@ -81,5 +82,6 @@ slower. After a 16-code step the DAC output reaches 0.8 LSB of its final value i
 creeps in with a time constant near 7 ns. That tail has the time constant of the string's upper
 end (RTOP in parallel with the rest of the string, on the 3.7 pF of CHI) and the size of the
 charge that the step puts on the two centre nodes (about 0.5 pF of inverted gate) shared between
-CHI and CLO. dac_settling stays in `signoff/pending`. detector_settling, read 30 ns after the
-move, is 0.009 code at tt and 0.054 at ss_hot (trim bench on the schematic).
+CHI and CLO. dac_settling stays in `signoff/pending` (11.7 to 14.0 ns on the extracted core in
+the CI run of commit 0979df6). detector_settling, read 30 ns after the move, is at most 0.12 code
+in that run.
