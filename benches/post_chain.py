@@ -1,22 +1,14 @@
 """Post of the chain bench: the first calibration in the upper half of the band."""
 import numpy as np
 
-from post_common import MeasurementError, check_band, check_record, fail, figure, load
-from measurement import crossings, frequency, iq_phase_deg
+from post_common import (LEAST_ERROR_BEFORE, UPPER, MeasurementError, check_record, fail, figure,
+                         in_half, load, phase_error)
+from measurement import crossings, frequency
 
 T_ENABLE = 10.05e-9
 BEFORE = (60e-9, 120e-9)  # after enable: LO up, code still 32
 AFTER_DONE = (5e-9, 25e-9)  # window after the cal_done rise; the code is final a cycle before it
-UPPER = (5.5e9, 5.825e9)  # upper half of the band
-LEAST_ERROR_BEFORE = 3.0  # deg; a smaller skew could not show a failed correction
 
-
-def phase_error(t, lo_i, lo_q, t_start, t_stop):
-    phase = iq_phase_deg(t, lo_i, lo_q, t_start, t_stop)
-    if not 45 < phase < 135:
-        raise MeasurementError(
-            f"Q lags I by {phase:.1f} degrees from {1e9 * t_start:.0f} ns, the wrong mode")
-    return phase - 90
 
 
 try:
@@ -34,11 +26,7 @@ try:
         raise MeasurementError("record ends too soon after cal_done")
 
     window = (t_done + AFTER_DONE[0], t_done + AFTER_DONE[1])
-    f_lo = frequency(t, lo_i, *window)
-    check_band("calibration", f_lo)
-    if not UPPER[0] <= f_lo <= UPPER[1]:
-        raise MeasurementError(f"calibration at {f_lo / 1e9:.4f} GHz is outside "
-                               f"{UPPER[0] / 1e9} to {UPPER[1] / 1e9} GHz")
+    in_half("calibration", frequency(t, lo_i, *window), UPPER)
 
     error_before = phase_error(t, lo_i, lo_q, T_ENABLE + BEFORE[0], T_ENABLE + BEFORE[1])
     error_after = phase_error(t, lo_i, lo_q, *window)

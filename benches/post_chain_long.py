@@ -1,8 +1,9 @@
 """Post of the chain_long bench: two calibrations, the second after a channel move and an en pulse."""
 import numpy as np
 
-from post_common import MeasurementError, check_band, check_record, fail, figure, load, sine_fit
-from measurement import crossings, frequency, iq_phase_deg
+from post_common import (LEAST_ERROR_BEFORE, LOWER, UPPER, MeasurementError, check_record, fail,
+                         figure, in_half, load, phase_error, sine_fit)
+from measurement import crossings, frequency
 
 T_ENABLE = 10.05e-9
 BEFORE = (60e-9, 120e-9)  # after enable: LO up, code still 32
@@ -10,24 +11,8 @@ AFTER_DONE = (5e-9, 25e-9)  # window after a cal_done rise; the code is final a 
 T_MOVE = (405e-9, 415e-9)  # vtune and band to the lower channel
 MOVED = (420e-9, 430e-9)  # first code, lower channel
 T_PULSE = (430.05e-9, 450.05e-9)  # en low
-UPPER = (5.5e9, 5.825e9)  # halves of the band for the two calibrations
-LOWER = (5.15e9, 5.5e9)
-LEAST_ERROR_BEFORE = 3.0  # deg; a smaller skew could not show a failed correction
 
 
-def phase_error(t, lo_i, lo_q, t_start, t_stop):
-    phase = iq_phase_deg(t, lo_i, lo_q, t_start, t_stop)
-    if not 45 < phase < 135:
-        raise MeasurementError(
-            f"Q lags I by {phase:.1f} degrees from {1e9 * t_start:.0f} ns, the wrong mode")
-    return phase - 90
-
-
-def in_half(name, f, half):
-    check_band(name, f)
-    if not half[0] <= f <= half[1]:
-        raise MeasurementError(f"{name} at {f / 1e9:.4f} GHz is outside "
-                               f"{half[0] / 1e9} to {half[1] / 1e9} GHz")
 
 
 try:

@@ -1,23 +1,15 @@
 """Post of the chain_recal bench: recalibration by an en pulse after a channel move."""
 import numpy as np
 
-from post_common import MeasurementError, check_band, check_record, fail, figure, load, sine_fit
-from measurement import crossings, frequency, iq_phase_deg
+from post_common import (LEAST_ERROR_BEFORE, LOWER, MeasurementError, check_record, fail, figure,
+                         in_half, load, phase_error, sine_fit)
+from measurement import crossings, frequency
 
 T_ENABLE = 10.05e-9
 T_PULSE = (70.05e-9, 90.05e-9)  # en low
 BEFORE = (100e-9, 160e-9)  # lower channel, code 32 until the first decision near 215 ns
 AFTER_DONE = (5e-9, 25e-9)  # window after the cal_done rise; the code is final a cycle before it
-LOWER = (5.15e9, 5.5e9)  # lower half of the band
-LEAST_ERROR_BEFORE = 3.0  # deg, as in the chain bench
 
-
-def phase_error(t, lo_i, lo_q, t_start, t_stop):
-    phase = iq_phase_deg(t, lo_i, lo_q, t_start, t_stop)
-    if not 45 < phase < 135:
-        raise MeasurementError(
-            f"Q lags I by {phase:.1f} degrees from {1e9 * t_start:.0f} ns, the wrong mode")
-    return phase - 90
 
 
 try:
@@ -40,11 +32,7 @@ try:
         raise MeasurementError("record ends too soon after cal_done")
 
     window = (t_done + AFTER_DONE[0], t_done + AFTER_DONE[1])
-    f_lo = frequency(t, lo_i, *window)
-    check_band("recalibration", f_lo)
-    if not LOWER[0] <= f_lo <= LOWER[1]:
-        raise MeasurementError(f"recalibration at {f_lo / 1e9:.4f} GHz is outside "
-                               f"{LOWER[0] / 1e9} to {LOWER[1] / 1e9} GHz")
+    in_half("recalibration", frequency(t, lo_i, *window), LOWER)
 
     error_before = phase_error(t, lo_i, lo_q, *BEFORE)
     error_after = phase_error(t, lo_i, lo_q, *window)

@@ -5,11 +5,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measurement import MeasurementError, read_wrdata, sine_fit  # noqa: E402
+from measurement import MeasurementError, iq_phase_deg, read_wrdata, sine_fit  # noqa: E402
 
 LO_FLOOR = 0.5  # V peak differential at the end of a record
 RECORD_AFTER_ENABLE = 100e-9
 BAND = (5.15e9, 5.825e9)  # U-NII, where the LO is judged
+UPPER = (5.5e9, 5.825e9)  # halves of the band for the chain's two channels
+LOWER = (5.15e9, 5.5e9)
+LEAST_ERROR_BEFORE = 3.0  # deg; a smaller skew could not show a failed correction
 
 
 def load(name):
@@ -51,3 +54,20 @@ def check_band(name, f):
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def in_half(name, f, half):
+    """The band check, and the half of the band that a chain bench calibrates in."""
+    check_band(name, f)
+    if not half[0] <= f <= half[1]:
+        raise MeasurementError(f"{name} at {f / 1e9:.4f} GHz is outside "
+                               f"{half[0] / 1e9} to {half[1] / 1e9} GHz")
+
+
+def phase_error(t, lo_i, lo_q, t_start, t_stop):
+    """I/Q phase error in degrees; a phase outside 45 to 135 degrees is the wrong mode."""
+    phase = iq_phase_deg(t, lo_i, lo_q, t_start, t_stop)
+    if not 45 < phase < 135:
+        raise MeasurementError(
+            f"Q lags I by {phase:.1f} degrees from {1e9 * t_start:.0f} ns, the wrong mode")
+    return phase - 90
