@@ -1,5 +1,6 @@
-trim_sweep: phase and amplitude at all 64 trim codes, at the bottom of the band
-* Band 3 with vtune_p - vtune_n = +0.2 V. Code 0 from 0 to 120 ns, long enough
+trim_sweep: phase and amplitude at all 64 trim codes, in the lower half of the band
+* Band 2 with vtune at 0, as the trim bench (band 3 lies under the band at ss_cold
+* with the extracted core). Code 0 from 0 to 120 ns, long enough
 * for the start-up to settle (the LO amplitude is still rising 50 ns after enable
 * at ss_hot), then codes 1 to 63 in turn, 15 ns each; the record ends at 1065 ns.
 
@@ -7,13 +8,12 @@ trim_sweep: phase and amplitude at all 64 trim codes, at the bottom of the band
 vdd vdd 0 {vdd}
 ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd})
 ren en_drive en 1k
-vtp vtp_drive 0 0.7
+vtp vtp_drive 0 0.6
 rtp vtp_drive vtune_p 1k
-vtn vtn_drive 0 0.5
+vtn vtn_drive 0 0.6
 rtn vtn_drive vtune_n 1k
-vband band_drive 0 {vdd}
-xband0 band0 band_drive vdd 0 sg13g2_buf_1
-xband1 band1 band_drive vdd 0 sg13g2_buf_1
+xband1 band1 vdd vdd 0 sg13g2_buf_1
+xband0 band0 0 vdd 0 sg13g2_buf_1
 
 * TRIM CODE SEQUENCE
 * Complement drives into inverters, as from sar_cal_cosim. Segment s is
