@@ -36,6 +36,21 @@ datasheet's plot. Its figures equal those of the table above to the printed digi
   now holds code 0 for 120 ns. The other figures of that run differ from these by at most
   0.02 degree and 0.07 dB.
 
+The sweep on commit f72d880 (PMOS coupling varactors, window 0.086 to 0.348 V, extracted core,
+band 2 at vtune 0, 5.32 to 5.34 GHz), `make trim-sweep` at the four corners side by side:
+
+| Corner | Code 0 / 63 (deg) | Largest step | Smallest step | Monotonic | Worst imbalance |
+|---|---|---|---|---|---|
+| tt | 76.52 / 103.28 | 0.527 | 0.279 | yes | 0.109 dB |
+| ss_cold | 77.41 / 102.01 | 0.500 | 0.242 | yes | 0.201 dB |
+| ss_hot | 79.78 / 99.58 | 0.363 | 0.236 | yes | 0.304 dB |
+| ff_hot | 78.92 / 101.12 | 0.435 | 0.246 | yes | 0.092 dB |
+
+Steps are between neighbouring codes over all 64; the largest lies between codes 16 and 48 at
+every corner, so the largest step over the codes the calibration can reach is the same figure. It
+misses the 0.4 degree step limit at tt, ss_cold and ff_hot, as trim_step_mid does in CI; the
+string's units are still equal.
+
 ## Crossings
 
 `make crossings`: the shortest bench of each block at the crossings that the four sign-off
