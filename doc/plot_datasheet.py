@@ -94,7 +94,7 @@ def trim_sweep(sweep, out):
     axes.set_xlabel("trim code")
     axes.set_ylabel("I/Q phase (deg)")
     axes.legend(fontsize=8)
-    axes.set_title("Phase against the trim code, make trim-sweep (band 3)", fontsize=9)
+    axes.set_title("Phase against the trim code, make trim-sweep (band 2)", fontsize=9)
     save(figure, out, "trim_sweep.png")
 
 

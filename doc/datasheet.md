@@ -185,8 +185,8 @@ tuning range is missed at ss_cold (5.98 GHz); stretch rows gate nothing.
 ## Curves
 
 The curves are drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the records of
-the CI run of commit 0979df6 (tuning, start-up, calibration, model) and of `make trim-sweep`
-(phase against code, an earlier circuit); the script simulates nothing.
+the CI run of commit 0979df6 (tuning, start-up, calibration, model) and of `make trim-sweep` on
+commit f72d880 (phase against code); the script simulates nothing.
 
 ![Tuning at the control ends](plots/tuning.png)
 
@@ -195,10 +195,9 @@ drawn as a straight line between its two points.
 
 ![Phase against the trim code](plots/trim_sweep.png)
 
-`make trim-sweep`, all 64 codes in band 3 (5.19 to 5.29 GHz), at tt and ss_hot on the circuit of
-commit c63d676 and at ss_cold and ff_hot on commit 4a11128, which has the same circuit
-(`doc/recorded_runs.md`). This is the second build's core with NMOS coupling varactors; the
-sweep has not been rerun on the PMOS varactors and the extracted core.
+`make trim-sweep`, all 64 codes in band 2 (5.32 to 5.34 GHz) at the four corners, on commit
+f72d880 with the extracted core (`doc/recorded_runs.md`): monotonic everywhere, largest step
+0.53 degree at tt, over the 0.4 degree step limit, which stays open as trim_step_mid.
 
 ![Start-up envelope](plots/startup.png)
 
