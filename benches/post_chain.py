@@ -1,8 +1,8 @@
 """Post of the chain bench: the first calibration in the upper half of the band."""
 import numpy as np
 
-from post_common import (LEAST_ERROR_BEFORE, UPPER, MeasurementError, check_record, fail, figure,
-                         in_half, load, phase_error)
+from post_common import (LEAST_ERROR_BEFORE, UPPER, MeasurementError, fail, figure,
+                         in_half, load_chain, phase_error)
 from measurement import crossings, frequency
 
 T_ENABLE = 10.05e-9
@@ -10,13 +10,10 @@ BEFORE = (60e-9, 120e-9)  # after enable: LO up, code still 32
 AFTER_DONE = (5e-9, 25e-9)  # window after the cal_done rise; the code is final a cycle before it
 
 
-
 try:
-    record = load("chain.txt")
+    record, level = load_chain("chain.txt", T_ENABLE)
     t, lo_i, lo_q = record["time"], record["lo_i"], record["lo_q"]
-    check_record(t, T_ENABLE, {"lo_i": lo_i, "lo_q": lo_q})
     done, code = record["done"], record["code"]
-    level = 0.5 * float(np.max(record["enable"]))
     rises = crossings(t, done, level=level)
     rises = rises[rises > T_ENABLE]
     if len(rises) != 1:

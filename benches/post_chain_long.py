@@ -1,8 +1,8 @@
 """Post of the chain_long bench: two calibrations, the second after a channel move and an en pulse."""
 import numpy as np
 
-from post_common import (LEAST_ERROR_BEFORE, LOWER, UPPER, MeasurementError, check_record, fail,
-                         figure, in_half, load, phase_error, sine_fit)
+from post_common import (LEAST_ERROR_BEFORE, LOWER, UPPER, MeasurementError, fail,
+                         figure, in_half, load_chain, phase_error, sine_fit)
 from measurement import crossings, frequency
 
 T_ENABLE = 10.05e-9
@@ -13,14 +13,10 @@ MOVED = (420e-9, 430e-9)  # first code, lower channel
 T_PULSE = (430.05e-9, 450.05e-9)  # en low
 
 
-
-
 try:
-    record = load("chain_long.txt")
+    record, level = load_chain("chain_long.txt", T_ENABLE)
     t, lo_i, lo_q = record["time"], record["lo_i"], record["lo_q"]
-    check_record(t, T_ENABLE, {"lo_i": lo_i, "lo_q": lo_q})
     done, code = record["done"], record["code"]
-    level = 0.5 * float(np.max(record["enable"]))
     rises = crossings(t, done, level=level)
     falls = crossings(t, done, level=level, rising=False)
     first = rises[(rises > T_ENABLE) & (rises < T_PULSE[0])]

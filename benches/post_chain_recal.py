@@ -1,8 +1,8 @@
 """Post of the chain_recal bench: recalibration by an en pulse after a channel move."""
 import numpy as np
 
-from post_common import (LEAST_ERROR_BEFORE, LOWER, MeasurementError, check_record, fail, figure,
-                         in_half, load, phase_error, sine_fit)
+from post_common import (LEAST_ERROR_BEFORE, LOWER, MeasurementError, fail, figure,
+                         in_half, load_chain, phase_error, sine_fit)
 from measurement import crossings, frequency
 
 T_ENABLE = 10.05e-9
@@ -11,13 +11,10 @@ BEFORE = (100e-9, 160e-9)  # lower channel, code 32 until the first decision nea
 AFTER_DONE = (5e-9, 25e-9)  # window after the cal_done rise; the code is final a cycle before it
 
 
-
 try:
-    record = load("chain_recal.txt")
+    record, level = load_chain("chain_recal.txt", T_ENABLE)
     t, lo_i, lo_q = record["time"], record["lo_i"], record["lo_q"]
-    check_record(t, T_ENABLE, {"lo_i": lo_i, "lo_q": lo_q})
     done, code = record["done"], record["code"]
-    level = 0.5 * float(np.max(record["enable"]))
 
     # The first calibration is cut short by the pulse, so cal_done must be low
     # at its end and rise exactly once after it.

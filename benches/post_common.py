@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measurement import MeasurementError, iq_phase_deg, read_wrdata, sine_fit  # noqa: E402
@@ -71,3 +73,10 @@ def phase_error(t, lo_i, lo_q, t_start, t_stop):
         raise MeasurementError(
             f"Q lags I by {phase:.1f} degrees from {1e9 * t_start:.0f} ns, the wrong mode")
     return phase - 90
+
+
+def load_chain(name, t_enable):
+    """A whole-chain record, held to the record rules, and the logic level of its en."""
+    record = load(name)
+    check_record(record["time"], t_enable, {"lo_i": record["lo_i"], "lo_q": record["lo_q"]})
+    return record, 0.5 * float(np.max(record["enable"]))
