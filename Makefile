@@ -108,14 +108,20 @@ clean:
 
 # README test command: unit tests, the logic's reset test, then every
 # configuration, side by side, each exit code checked.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The two configurations; the other .toml files under signoff/ are their includes.
+CONFIGS := signoff/nuthatch_lo.toml signoff/qvco_core.toml
+# Runs at a time for each configuration: twice the cores. The runs are CPU-bound
+# single-thread ngspice processes of about 60 MB; the surplus keeps every core
+# busy at the end of the rows, and lets the planted faults, which share the jobs
+# four ways, run calmodel's four corners in one wave (doc/cpu_time.rst).
+SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 
 .PHONY: check
 check: setup test
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config > $(BUILD)/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	  signoff run $$config -j $(SIGNOFF_JOBS) > $(BUILD)/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \

@@ -41,7 +41,10 @@ inoise_q xlo.q_p xlo.q_n dc 0 trrandom(2 100p 0 0.41u 0)
 .include $ROOT/spice/sar_cal_cosim.spice
 .include $ROOT/spice/nuthatch_lo.spice
 .include $ROOT/benches/mixer_quad.spice
-.options method=gear reltol=1e-3
+* Trapezoidal integration: with the co-simulated SAR in the deck, gear rejects
+* about one time point in six and costs a third more CPU (design note
+* "Co-simulated decks cost a third more with the gear method").
+.options method=trap reltol=1e-3
 
 .control
 * d_cosim allows one analysis a run: no operating point before the transient

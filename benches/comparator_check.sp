@@ -58,19 +58,21 @@ while k lt 5
 end
 
 * DELAY
-let delay = 0
-let k = 1
-while k lt 5
-  let tstart = tfirst + k*period
-  let tstop = tstart + period - 1n
-  meas tran tstrobe when v(strobe)=half rise=1 from=tstart
-  meas tran tdec when v(dec)=half cross=1 from=tstart to=tstop
-  let d = tdec - tstrobe
-  let delay = (d gt delay) * d + (d le delay) * delay
-  let k = k + 1
-end
-let delay_ns = 1e9 * delay
+* Measured only when every decision is right: a comparator that does not
+* toggle has no crossing to time, and prints resolves = 0 alone.
 if resolves
+  let delay = 0
+  let k = 1
+  while k lt 5
+    let tstart = tfirst + k*period
+    let tstop = tstart + period - 1n
+    meas tran tstrobe when v(strobe)=half rise=1 from=tstart
+    meas tran tdec when v(dec)=half cross=1 from=tstart to=tstop
+    let d = tdec - tstrobe
+    let delay = (d gt delay) * d + (d le delay) * delay
+    let k = k + 1
+  end
+  let delay_ns = 1e9 * delay
   print delay_ns
 end
 print resolves

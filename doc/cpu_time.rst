@@ -8,13 +8,15 @@ order of the rows, the longest first, and the planted faults run after every row
 Schedule
 --------
 
-Written before the full CI run of the drawn core in every bench, with the chain split in two. The
-minutes are wall minutes of single runs on this machine with other runs beside them: chain from
-the extracted core at tt (28 minutes, ``signoff sim``), chain_recal at tt and the chain at the
-other corners on the core's schematic (24 to 27 minutes, scratch runs of the time-step study),
-trim and calmodel on the extracted core at tt and ss_hot (6 and 7 minutes), the rest from the CI
-run of commit a64370b. The extracted core adds capacitors but no nodes, and a chain run took the
-same time with it as with the schematic.
+Written before the full CI run that follows the change of integration method in the two
+co-simulated decks, with the recalibration rows ahead of the specification's table and twice the
+cores in jobs. Minutes are CPU minutes of single runs on this machine with no more runs than
+cores: chain and chain_recal from the trapezoidal runs at the four corners (``signoff sim``, eight
+side by side, 17.1 to 19.2 minutes, section "Integration method of the co-simulated decks"),
+calmodel from its last samples in the CI run of commit 0979df6 (started when the load had
+eased, 4.2 minutes), a 60 ns slice of calmodel's core run at tt (133 s beside eight other runs),
+trim from a 60 ns slice at tt (121 s, so about 5.5 minutes for 165 ns), the others from that CI
+run. The circuit and its device count are those of that run; only the two decks' method changed.
 
 .. list-table::
    :header-rows: 1
@@ -24,60 +26,63 @@ same time with it as with the schematic.
      - Runs
      - Minutes each
      - CPU-minutes
+   * - nuthatch_lo, chain_recal (rows ahead of the table)
+     - 465 ns, channel move, 20 ns en pulse, recalibration, trapezoidal
+     - 4 corners
+     - 18.5
+     - 74
    * - nuthatch_lo, chain
-     - 420 ns, first calibration, logic co-simulated
+     - 420 ns, first calibration, logic co-simulated, trapezoidal
      - 4 corners
-     - 28
-     - 112
-   * - nuthatch_lo, chain_recal
-     - 465 ns, channel move, 20 ns en pulse, recalibration
-     - 4 corners
-     - 25
-     - 100
+     - 18.5
+     - 74
    * - nuthatch_lo, calmodel
      - 111 ns core run at nine codes, comparator bisection, model fit, two model runs
      - 4 corners and 10 samples at tt
-     - 7, samples 5
-     - 78
+     - 4.3
+     - 60
    * - nuthatch_lo, trim
      - 165 ns, seven codes
      - 4 corners and 10 samples at tt
-     - 6, samples 5
-     - 74
+     - 5.5
+     - 77
    * - nuthatch_lo, startup, tune, dac_step
      - .noise then 130 ns; 200 ns; 120 ns
      - 4 corners each
-     - 7, 5, 3
-     - 60
+     - 6.5, 5.5, 3.3
+     - 61
    * - nuthatch_lo, sar_flow, sar_bench, bias, comparator_check, dac
      - stock flow on one thread, Icarus, DC sweeps and short transients
      - 1, 1, then 4 corners each
-     - 1.3, then under 0.2
-     - 3
+     - 1.3, then under 0.3
+     - 4
    * - nuthatch_lo, fault preamp_input_shrunk
      - calmodel, residual_phase only
-     - 4 corners, two at a time
-     - 7
-     - 28
+     - 4 corners, in one wave with four jobs
+     - 4.3
+     - 17
    * - nuthatch_lo, faults bias_startup_branch_removed, dac_select_tied, sar_trial_kept
      - bias, dac, sar_bench
      - 4 corners, 4 corners, 1
      - under 0.3
-     - 1
+     - 2
    * - qvco_core, DRC, LVS, extraction, core bench and the layout fault
      - 130 ns core runs on the extracted core
      - 4 corners
-     - 4.5
-     - 20
+     - 4
+     - 18
 
-The rows of both configurations come to about 447 CPU-minutes, and the faults to 29 more, 476 in
-all: about 60 minutes on 8 cores if every core is kept busy, and about 4 hours on 2. The eight
-chain runs take the eight cores for the first half hour, and the qvco_core configuration runs
-beside them; the preamp fault's calmodel runs come last, two at a time. The schedule therefore
-gives about 62 minutes, over the 60 that CI must end within and far over the 45 aimed at. The
-split itself saves no CPU time (the 840 ns chain took 37 to 57 minutes a corner); it shortens the
-longest run from about 55 to about 28 minutes. ci_time stays in ``signoff/pending`` with the
-measured time.
+The rows of both configurations come to about 368 CPU-minutes and the faults to 19 more, 387 in
+all, against 476 in the schedule before: the trapezoidal method takes about 64 CPU-minutes off
+the two chain decks, and the calmodel and trim runs cost less than that schedule assumed from
+runs that shared the cores. On 8 cores that is at least 48 minutes. ``signoff run`` starts the
+runs in the order of the rows, included files first, so chain_recal and the chain take the first
+eight jobs; with 16 jobs the rest share the cores from the start, and the four faults get four
+jobs each, so the preamp fault's calmodel runs take one wave of about 5 minutes instead of two.
+A processor-sharing model of this order (8 cores, 16 jobs, qvco_core beside it) gives the rows
+about 47 minutes, the faults about 5, and the build about 2: about 54 minutes, under the 60 that
+CI must end within and over the 45 aimed at. On 2 cores the same 387 CPU-minutes take about 3.3
+hours, over the two hours that CI must end within there; ci_time stays in ``signoff/pending``.
 
 Time step
 ---------
@@ -168,6 +173,78 @@ with no limit, reads 0.25 degree lower at 5 ps than in the reference. The step d
 run time: the simulator's own error control takes steps of 3.4 ps on average (121,805 points in
 420 ns at tt on the extracted core), so 2.5 ps costs about as much as 5 ps and 6.25 ps saves
 nothing.
+
+Integration method of the co-simulated decks
+--------------------------------------------
+
+The chain and chain_recal decks co-simulate sar_cal through d_cosim, and with gear integration
+ngspice rejects about one time point in six in them (design note "Co-simulated decks cost a
+third more with the gear method"). Both decks were run with ``.options method=trap reltol=1e-3``
+at the same 5 ps step at the four corners (``signoff sim`` on a scratch clone of commit
+cb90898, extracted core, eight runs side by side), and at 2.5 ps as references with gear and
+with trap (the CI run folders with only the method and step changed, ngspice run by hand, the
+posts of the project on their records). Gear at 5 ps is the CI run of commit 0979df6. Phase
+errors in degrees; the final code in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, corner, figure
+     - gear 2.5 ps (reference)
+     - trap 2.5 ps
+     - trap 5 ps
+     - gear 5 ps
+   * - chain, tt, after calibration
+     - 0.167 (43)
+     -
+     - 0.167 (43)
+     - 0.222 (43)
+   * - chain, tt, before calibration
+     - 5.062
+     -
+     - 5.063
+     - 5.009
+   * - chain, ss_hot, after calibration
+     - 0.280 (53)
+     - 0.272 (53)
+     - 0.274 (53)
+     - 0.099 (54)
+   * - chain, ss_hot, before calibration
+     - 6.823
+     - 6.820
+     - 6.816
+     - 6.725
+   * - chain, ff_hot, after calibration
+     - 0.240 (46)
+     -
+     - 0.234 (46)
+     - 0.336 (46)
+   * - chain_recal, tt, after recalibration
+     - 0.509
+     - 0.506
+     - 0.506
+     - 0.071
+   * - chain_recal, tt, lowest LO amplitude (V)
+     - 0.9637
+     - 0.9640
+     - 0.9639
+     - 0.9635
+
+At the other corners trap at 5 ps gave 0.258 (ss_cold) after calibration and 0.186, 0.221 and
+0.262 degree after recalibration (ss_cold, ss_hot, ff_hot), against 0.292, 0.244, 0.271 and 0.370
+with gear at 5 ps; t_done and the power moved by under 0.01 ns and 0.01 mW, and the recalibration's
+LO amplitude by under 3 mV. Trap at 5 ps lies within 0.006 degree of the gear 2.5 ps reference
+in every case run, inside the tolerance of a tenth of the smallest margin (0.116 degree after
+calibration, 0.113 after recalibration). Gear at 5 ps does not: it landed one code away at
+ss_hot and read the recalibration at tt 0.44 degree low, so the figures of the chain rows in the
+CI runs before this change carry that error (all inside their limits). Its error before
+calibration was the 0.05 to 0.1 degree low reading that the step study above found.
+
+The trapezoidal runs took 17.1 to 19.2 minutes (chain 1028 to 1152 s, chain_recal 1042 to 1139
+s, eight side by side on the 8 cores) against 23 to 40 minutes with gear in the CI run of commit
+0979df6, which shared the cores with more runs. None stopped on a time step. The decks without
+co-simulation keep gear: their steps are set by the 5 ps maximum and the noise breakpoints, with
+no rejected points, so trap gains nothing there (tune at tt, 45 ns: 13,805 points with either).
 
 Measured
 --------

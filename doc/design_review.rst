@@ -261,7 +261,11 @@ finding whose test runs in every CI run, "recorded run" one covered by a make ta
      - serious
      - chain (first calibration, 420 ns) and chain_recal (channel move 50 ns after enable,
        20 ns en pulse, recalibration, 465 ns) run side by side; the two-calibration chain stays
-       as the recorded ``make chain-long`` for recal_phase_moved.
+       as the recorded ``make chain-long`` for recal_phase_moved. The recalibration rows stand in
+       a file included ahead of the specification's table, so that chain_recal starts with the
+       chain; both co-simulated decks integrate with the trapezoidal method (design note
+       "Co-simulated decks cost a third more with the gear method"), and ``make check`` runs
+       twice the cores in jobs.
      - ``doc/cpu_time.rst``, the CI log, ci_time in ``signoff/pending``.
      - CI
    * - T6
@@ -297,7 +301,10 @@ finding whose test runs in every CI run, "recorded run" one covered by a make ta
      - The time-step study leaves out the corner with the smallest margin.
      - minor
      - The study runs the first calibration at the four corners at each candidate step against
-       a 2.5 ps reference at tt (``doc/cpu_time.rst``, "Time step").
+       a 2.5 ps reference at tt (``doc/cpu_time.rst``, "Time step"). For the change to the
+       trapezoidal method in the co-simulated decks, gear 2.5 ps references were run at tt,
+       ss_hot and ff_hot (chain) and tt (chain_recal); trap at 5 ps lies within 0.006 degree of
+       them (``doc/cpu_time.rst``, "Integration method of the co-simulated decks").
      - the study's table
      - recorded run
    * - T11
