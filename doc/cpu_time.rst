@@ -9,9 +9,8 @@ Schedule
 --------
 
 Written before the full CI run that follows the change of integration method in the two
-co-simulated decks, with the recalibration rows ahead of the specification's table and twice the
-cores in jobs. Minutes are CPU minutes of single runs on this machine with no more runs than
-cores: chain and chain_recal from the trapezoidal runs at the four corners (``signoff sim``, eight
+co-simulated decks, with four jobs a core. Minutes are CPU minutes of single runs on this machine
+with no more runs than cores: chain and chain_recal from the trapezoidal runs at the four corners (``signoff sim``, eight
 side by side, 17.1 to 19.2 minutes, section "Integration method of the co-simulated decks"),
 calmodel from its last samples in the CI run of commit 0979df6 (started when the load had
 eased, 4.2 minutes), a 60 ns slice of calmodel's core run at tt (133 s beside eight other runs),
@@ -26,7 +25,7 @@ run. The circuit and its device count are those of that run; only the two decks'
      - Runs
      - Minutes each
      - CPU-minutes
-   * - nuthatch_lo, chain_recal (rows ahead of the table)
+   * - nuthatch_lo, chain_recal
      - 465 ns, channel move, 20 ns en pulse, recalibration, trapezoidal
      - 4 corners
      - 18.5
@@ -76,103 +75,18 @@ The rows of both configurations come to about 368 CPU-minutes and the faults to 
 all, against 476 in the schedule before: the trapezoidal method takes about 64 CPU-minutes off
 the two chain decks, and the calmodel and trim runs cost less than that schedule assumed from
 runs that shared the cores. On 8 cores that is at least 48 minutes. ``signoff run`` starts the
-runs in the order of the rows, included files first, so chain_recal and the chain take the first
-eight jobs; with 16 jobs the rest share the cores from the start, and the four faults get four
-jobs each, so the preamp fault's calmodel runs take one wave of about 5 minutes instead of two.
-A processor-sharing model of this order (8 cores, 16 jobs, qvco_core beside it) gives the rows
-about 47 minutes, the faults about 5, and the build about 2: about 54 minutes, under the 60 that
-CI must end within and over the 45 aimed at. On 2 cores the same 387 CPU-minutes take about 3.3
-hours, over the two hours that CI must end within there; ci_time stays in ``signoff/pending``.
-
-Time step
----------
-
-The chain's first calibration (420 ns, ``tran 5p 420n 0 5p``) was run at tt with steps of 1.25,
-2.5, 5 and 6.25 ps, and at ss_cold, ss_hot and ff_hot with 5 and 6.25 ps. These runs used the
-split deck on the circuit of commit 8645287 (the core's schematic with its wire file, 12 fF skew,
-band 1 at -0.2 V), before the core change that followed; they were scratch configurations that
-differ from the bench only in the step, one thread a run, three at a time. The 1.25 ps record has
-repeated time points, which the post refuses, and was read after dropping them.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step, corner
-     - Error after (deg)
-     - Error before (deg)
-     - t_done (ns)
-     - Power (mW)
-     - Wall minutes
-   * - 1.25 ps, tt
-     - 0.355
-     - 5.800
-     - 345.23
-     - 24.232
-     - 50.0
-   * - 2.5 ps, tt (reference)
-     - 0.360
-     - 5.795
-     - 345.23
-     - 24.235
-     - 29.6
-   * - 5 ps, tt
-     - 0.396
-     - 5.545
-     - 345.23
-     - 24.238
-     - 28.4
-   * - 6.25 ps, tt
-     - 0.384
-     - 5.567
-     - 345.23
-     - 24.236
-     - 32.7
-   * - 5 ps, ss_cold
-     - 0.902
-     - 6.692
-     - 345.24
-     - 19.602
-     - 25.9
-   * - 6.25 ps, ss_cold
-     - 0.910
-     - 6.689
-     - 345.24
-     - 19.602
-     - 26.2
-   * - 5 ps, ss_hot
-     - 0.224
-     - 7.868
-     - 365.24
-     - 18.168
-     - 27.4
-   * - 6.25 ps, ss_hot
-     - 0.216
-     - 7.846
-     - 365.24
-     - 18.166
-     - 27.1
-   * - 5 ps, ff_hot
-     - 0.253
-     - 5.363
-     - 345.22
-     - 29.103
-     - 24.2
-   * - 6.25 ps, ff_hot
-     - 0.238
-     - 5.395
-     - 345.22
-     - 29.099
-     - 26.3
-
-The tolerance is a tenth of each figure's smallest margin over the four corners: 0.060 degree for
-the error after calibration (0.902 at ss_cold against 1.5), 13.5 ns for t_done, 0.58 mW for the
-power at tt. Against the 2.5 ps reference, which agrees with 1.25 ps within 0.005 degree, 5 ps
-moves the error after calibration by 0.036 degree, t_done by nothing and the power by 3 uW, all
-inside the tolerance, so the benches keep 5 ps. The error before calibration, a reported figure
-with no limit, reads 0.25 degree lower at 5 ps than in the reference. The step does not set the
-run time: the simulator's own error control takes steps of 3.4 ps on average (121,805 points in
-420 ns at tt on the extracted core), so 2.5 ps costs about as much as 5 ps and 6.25 ps saves
-nothing.
+runs in the order of the rows, the specification's table first whatever the order of the
+configuration's includes (a first CI run of this change, with the recalibration rows in a file
+included ahead of the table and 16 jobs, started the chain and calmodel first and was stopped
+after 7 minutes), so chain_recal, whose rows are the project's own, queues behind every locked
+bench. ``make check`` therefore gives signoff four jobs a core: 32 runs share the 8 cores from the
+start, chain_recal starts when the first of them end, and the four faults get eight jobs each,
+so the preamp fault's calmodel runs take one wave. A processor-sharing model of this order (8
+cores, 32 jobs, qvco_core beside it, the minutes above) starts chain_recal at about 20 minutes
+and ends the rows at about 48.5 and the faults about 5 minutes later: about 54 minutes, under
+the 60 that CI must end within and over the 45 aimed at. The same model gives about 59 minutes with
+16 jobs and 62 with 8. On 2 cores the same 387 CPU-minutes take about 3.3 hours, over the two hours
+that CI must end within there; ci_time stays in ``signoff/pending``.
 
 Integration method of the co-simulated decks
 --------------------------------------------

@@ -261,11 +261,11 @@ finding whose test runs in every CI run, "recorded run" one covered by a make ta
      - serious
      - chain (first calibration, 420 ns) and chain_recal (channel move 50 ns after enable,
        20 ns en pulse, recalibration, 465 ns) run side by side; the two-calibration chain stays
-       as the recorded ``make chain-long`` for recal_phase_moved. The recalibration rows stand in
-       a file included ahead of the specification's table, so that chain_recal starts with the
-       chain; both co-simulated decks integrate with the trapezoidal method (design note
-       "Co-simulated decks cost a third more with the gear method"), and ``make check`` runs
-       twice the cores in jobs.
+       as the recorded ``make chain-long`` for recal_phase_moved. Both co-simulated decks
+       integrate with the trapezoidal method (design note "Co-simulated decks cost a third more
+       with the gear method"), and ``make check`` gives signoff four jobs a core, so that
+       chain_recal, whose rows queue after the specification's table, starts in the first
+       minutes.
      - ``doc/cpu_time.rst``, the CI log, ci_time in ``signoff/pending``.
      - CI
    * - T6

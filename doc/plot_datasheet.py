@@ -162,8 +162,8 @@ CORE_BENCHES = {"chain", "chain_recal", "calmodel", "trim", "startup", "tune", "
 def benches_by_about():
     """The bench of each row, by its about text, from the two configurations."""
     found = {}
-    for name in ("nuthatch_lo.recal.toml", "nuthatch_lo.limits.toml", "nuthatch_lo.toml",
-                 "qvco_core.limits.toml", "qvco_core.toml"):
+    for name in ("nuthatch_lo.limits.toml", "nuthatch_lo.toml", "qvco_core.limits.toml",
+                 "qvco_core.toml"):
         path = Path(__file__).resolve().parents[1] / "signoff" / name
         for row in tomllib.loads(path.read_text()).get("spec", []):
             if "about" in row and "figure" in row:
