@@ -163,6 +163,54 @@ no rejected points, so trap gains nothing there (tune at tt, 45 ns: 13,805 point
 Measured
 --------
 
+The CI run of commit c804bd9 (trapezoidal chain decks, four jobs a core) ended green in 69.3
+minutes (09:23:19 to 10:32:34), ``.ci/run`` on a clean clone with an empty HOME and nothing else
+running. The rows of nuthatch_lo took 63.6 minutes (3815 s) and its faults 5.5 minutes (329 s,
+the preamp fault's calmodel runs in one wave); qvco_core passed beside it (its rows 795 s).
+That misses the 60 minutes that CI must end within; the schedule's model had given about 54.
+Start and wall minutes of each run, from its folder (minutes after the rows began):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Started
+     - Wall minutes
+     - Sum of wall minutes
+   * - chain, four corners
+     - 0
+     - 56 to 57
+     - 226
+   * - chain_recal, four corners
+     - 26
+     - 35 to 37
+     - 145
+   * - calmodel, four corners and ten samples
+     - 0
+     - up to 26
+     - 349
+   * - trim, four corners and ten samples
+     - 0 to 7
+     - up to 34
+     - 470
+   * - startup, tune, dac_step
+     - 24 to 33
+     - up to 26, 22, 13
+     - 101, 87, 47
+
+With 32 to 36 runs sharing the 8 cores for the first 25 minutes, calmodel and trim runs
+stretched by up to six against the model's four (their CPU minutes were set low, or the sharing
+costs more than it should), so chain_recal started only when the first of them had ended,
+26 minutes in (the model: 20), and then needed its 18.5 CPU-minutes with the
+chains and startup beside it, so it ended the rows at 63 minutes. The ordering, not the CPU,
+sets the time: 387 CPU-minutes need about 48 minutes of 8 cores, and the locked table's rows
+keep the project's chain_recal behind the calmodel and trim runs. What would bring CI under 60
+minutes is a start for the recalibration at the first minute: for example one chain bench, a
+command bench that runs the first-calibration and the recalibration decks side by side in each
+run and prints the figures of both, with the recalibration rows reading the chain bench, and
+fewer jobs a core. Not done here.
+
+
 The CI run of commit 0979df6 (the drawn core in every bench, the chain split in two) ended green in
 96 minutes (02:43 to 04:20), ``.ci/run`` on a clean clone with an empty HOME. The rows of
 nuthatch_lo took 85 minutes (5090 s) and its faults 10 minutes (609 s); qvco_core passed beside

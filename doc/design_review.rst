@@ -264,8 +264,8 @@ finding whose test runs in every CI run, "recorded run" one covered by a make ta
        as the recorded ``make chain-long`` for recal_phase_moved. Both co-simulated decks
        integrate with the trapezoidal method (design note "Co-simulated decks cost a third more
        with the gear method"), and ``make check`` gives signoff four jobs a core, so that
-       chain_recal, whose rows queue after the specification's table, starts in the first
-       minutes.
+       chain_recal, whose rows queue after the specification's table, starts earlier. The CI
+       run of commit c804bd9 still took 69 minutes: chain_recal started 26 minutes in.
      - ``doc/cpu_time.rst``, the CI log, ci_time in ``signoff/pending``.
      - CI
    * - T6

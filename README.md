@@ -13,8 +13,8 @@ it, with the main curves.
 
 ## Results
 
-Figures are from the CI run of commit 0979df6 (`.ci/run` on a clean clone with an empty HOME,
-`signoff run` on both configurations, 96 minutes; `doc/cpu_time.rst`). Every bench that holds
+Figures are from the CI run of commit c804bd9 (`.ci/run` on a clean clone with an empty HOME,
+`signoff run` on both configurations, 69 minutes; `doc/cpu_time.rst`). Every bench that holds
 qvco_core simulates its extracted layout (Magic, wiring capacitance), with the other blocks as
 schematics. The worst of the four corners is given; "tt, 10 samples" is the fixed-seed mismatch
 run. nuthatch_lo ends `SIGNOFF OPEN`, every failing item standing in `signoff/pending`, and
@@ -29,9 +29,9 @@ qvco_core `SIGNOFF PASS`; all five planted faults were caught. The datasheet has
 | startup_time, enable to 90% of the LO | at most 50 ns | 36.9 ns | ss_hot | extracted core |
 | amp_imbalance, over the trim codes | at most 0.5 dB | 0.259 dB | ss_hot | extracted core |
 | amp_imbalance_mismatch | at most 0.5 dB | 0.131 dB | tt, 10 samples | extracted core |
-| cal_done_time, enable to cal_done | at most 500 ns | 365.2 ns | ss_hot | extracted core |
-| main_typical, main_corners, whole chain after calibration | at most 1.5 deg | 0.222, 0.336 deg | tt, ff_hot | extracted core |
-| recal_phase, after a channel move and an en pulse | at most 1.5 deg | 0.370 deg | ff_hot | extracted core |
+| cal_done_time, enable to cal_done | at most 500 ns | 365.3 ns | ss_hot | extracted core |
+| main_typical, main_corners, whole chain after calibration | at most 1.5 deg | 0.167, 0.274 deg | tt, ss_hot | extracted core |
+| recal_phase, after a channel move and an en pulse | at most 1.5 deg | 0.506 deg | tt | extracted core |
 | power, calibration running | at most 30 mW | 24.18 mW | tt | extracted core |
 | residual_phase, after calibration | at most 1.5 deg | 0.406 deg | ss_hot | model, fitted to the extracted core |
 | residual_phase_mismatch | at most 1.5 deg | 1.130 deg | tt, 10 samples | model, fitted to the extracted core |

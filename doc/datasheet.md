@@ -119,7 +119,7 @@ strobe, not by a clock-gating check.
 
 ## Results
 
-Every row of the specification, and the project's own rows, from the CI run of commit 0979df6
+Every row of the specification, and the project's own rows, from the CI run of commit c804bd9
 (`.ci/run` on a clean clone, `signoff run` on both configurations). "Worst" is the worst value
 over the corners (and the ten mismatch samples where the row has them), and "Corner" is where it
 lies. The source says what was simulated: the extracted layout of the drawn core with the other
@@ -132,11 +132,11 @@ own. The table was printed by `python3 doc/plot_datasheet.py --rows` from that r
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Whole IP with the SAR co-simulated: I/Q phase error after calibration | at most 1.5 deg | 0.22241 deg | tt | extracted layout, other blocks schematic | met on the schematic |
-| Whole IP with the SAR co-simulated: I/Q phase error after calibration, every corner | at most 1.5 deg | 0.33639 deg | ff_hot | extracted layout, other blocks schematic | met on the schematic |
-| Whole IP: I/Q phase error before calibration (reported) | reported | 5.0088 deg | tt | extracted layout, other blocks schematic | measured on the schematic (stretch) |
-| Enable to the calibration-done flag | at most 500 ns | 365.24 ns | ss_hot | extracted layout, other blocks schematic | met on the schematic |
-| Supply power with calibration running | at most 30 mW | 24.183 mW | tt | extracted layout, other blocks schematic | met on the schematic |
+| Whole IP with the SAR co-simulated: I/Q phase error after calibration | at most 1.5 deg | 0.16694 deg | tt | extracted layout, other blocks schematic | met on the schematic |
+| Whole IP with the SAR co-simulated: I/Q phase error after calibration, every corner | at most 1.5 deg | 0.27418 deg | ss_hot | extracted layout, other blocks schematic | met on the schematic |
+| Whole IP: I/Q phase error before calibration (reported) | reported | 5.0633 deg | tt | extracted layout, other blocks schematic | measured on the schematic (stretch) |
+| Enable to the calibration-done flag | at most 500 ns | 365.25 ns | ss_hot | extracted layout, other blocks schematic | met on the schematic |
+| Supply power with calibration running | at most 30 mW | 24.175 mW | tt | extracted layout, other blocks schematic | met on the schematic |
 | Residual I/Q phase error after calibration (model) | at most 1.5 deg | 0.40598 deg | ss_hot | model, fitted to the extracted core | met on the schematic |
 | Residual I/Q phase error after calibration over a fixed-seed mismatch run (model) | at most 1.5 deg | 1.1296 deg | tt sample 1 | model, fitted to the extracted core | met on the schematic |
 | Residual I/Q phase error after calibration, stretch goal (model) | at most 0.7 deg | 0.40598 deg | ss_hot | model, fitted to the extracted core | met on the schematic (stretch) |
@@ -161,8 +161,8 @@ own. The table was printed by `python3 doc/plot_datasheet.py --rows` from that r
 | Upper end of the contiguous range covered by the four bands over the control range | at least 5.85 GHz | 5.9825 GHz | ss_cold | extracted layout, other blocks schematic | met on the schematic |
 | Lower end of the tuning range, stretch goal | at most 5 GHz | 4.8509 GHz | ff_hot | extracted layout, other blocks schematic | met on the schematic (stretch) |
 | Upper end of the tuning range, stretch goal | at least 6 GHz | 5.9825 GHz | ss_cold | extracted layout, other blocks schematic | missed on the schematic (stretch) |
-| I/Q phase error after a recalibration by a 20 ns en low pulse, the channel moved from the upper to the lower half of the band | at most 1.5 deg | 0.36953 deg | ff_hot | extracted layout, other blocks schematic | met on the schematic |
-| Smallest LO amplitude at the mixer gates from the fall of the en pulse to 20 ns after its rise | at least 0.5 V | 0.77689 V | ss_hot | extracted layout, other blocks schematic | met on the schematic |
+| I/Q phase error after a recalibration by a 20 ns en low pulse, the channel moved from the upper to the lower half of the band | at most 1.5 deg | 0.50608 deg | tt | extracted layout, other blocks schematic | met on the schematic |
+| Smallest LO amplitude at the mixer gates from the fall of the en pulse to 20 ns after its rise | at least 0.5 V | 0.77964 V | ss_hot | extracted layout, other blocks schematic | met on the schematic |
 | Detector at the strobe, 30 ns after a 16-code move, against its settled value, in codes | at most 0.25 codes | 0.11501 codes | ss_hot | extracted layout, other blocks schematic | met on the schematic |
 | Settled detector output per degree between codes 0 and 63, the gain the residual budget assumes | at least 5 mV/deg | 4.115 mV/deg | ss_cold | extracted layout, other blocks schematic | missed on the schematic |
 | Largest phase step between codes 31, 32 and 33 | at most 0.4 deg | 0.52192 deg | tt | extracted layout, other blocks schematic | missed on the schematic |
@@ -185,7 +185,7 @@ tuning range is missed at ss_cold (5.98 GHz); stretch rows gate nothing.
 ## Curves
 
 The curves are drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the records of
-the CI run of commit 0979df6 (tuning, start-up, calibration, model) and of `make trim-sweep` on
+the CI run of commit c804bd9 (tuning, start-up, calibration, model) and of `make trim-sweep` on
 commit f72d880 (phase against code); the script simulates nothing.
 
 ![Tuning at the control ends](plots/tuning.png)
