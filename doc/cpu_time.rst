@@ -10,12 +10,13 @@ Schedule
 
 Written before the full CI run that follows the change of integration method in the two
 co-simulated decks, with four jobs a core. Minutes are CPU minutes of single runs on this machine
-with no more runs than cores: chain and chain_recal from the trapezoidal runs at the four corners (``signoff sim``, eight
-side by side, 17.1 to 19.2 minutes, section "Integration method of the co-simulated decks"),
-calmodel from its last samples in the CI run of commit 0979df6 (started when the load had
-eased, 4.2 minutes), a 60 ns slice of calmodel's core run at tt (133 s beside eight other runs),
-trim from a 60 ns slice at tt (121 s, so about 5.5 minutes for 165 ns), the others from that CI
-run. The circuit and its device count are those of that run; only the two decks' method changed.
+with no more runs than cores: chain and chain_recal from the trapezoidal runs at the four corners
+(``signoff sim``, eight side by side, 17.1 to 19.2 minutes, section "Integration method of the
+co-simulated decks"), calmodel from its last samples in the CI run of commit 0979df6 (started
+when the load had eased, 4.2 minutes), a 60 ns slice of calmodel's core run at tt (133 s beside
+eight other runs), trim from a 60 ns slice at tt (121 s, so about 5.5 minutes for 165 ns), the
+others from that CI run. The circuit and its device count are those of that run; only the two
+decks' method changed.
 
 .. list-table::
    :header-rows: 1
