@@ -108,15 +108,14 @@ clean:
 
 # README test command: unit tests, the logic's reset test, then every
 # configuration, side by side, each exit code checked.
-# The two configurations; the other .toml files under signoff/ are their includes.
-CONFIGS := signoff/nuthatch_lo.toml signoff/qvco_core.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Runs at a time for each configuration: four times the cores. The runs are
 # CPU-bound single-thread ngspice processes of about 60 MB. signoff starts them
 # in the order of the rows, the specification's table first, so chain_recal,
-# whose rows are the project's own, would wait behind every locked bench with
-# one job a core; with four it starts in the first minutes and the cores are
-# shared. The planted faults share the jobs four ways, so calmodel's four
-# corners run in one wave (doc/cpu_time.rst).
+# whose rows are the project's own, waits behind the locked benches; with more
+# jobs it starts when the first of them end (26 minutes in, in the CI run of
+# commit c804bd9). The planted faults share the jobs four ways, so calmodel's
+# four corners run in one wave (doc/cpu_time.rst).
 SIGNOFF_JOBS ?= $(shell echo $$(( 4 * $$(nproc) )))
 
 .PHONY: check
