@@ -52,5 +52,5 @@ and chain_ramp follow. The other benches keep gear, as the kit notes advise agai
 'timestep too small' stops of SG13G2 MOS runs. The runs in doc/cpu_time.rst, "Integration
 method of the co-simulated decks", put trap at 5 ps within 0.006 degree of a gear 2.5 ps
 reference at tt, ss_hot and ff_hot (chain) and at tt (chain_recal), where gear at 5 ps had landed
-one code away at ss_hot and read the recalibration at tt 0.44 degree low. Each deck now takes 17
-to 19 minutes a corner.
+one code away at ss_hot and read the recalibration at tt 0.44 degree low. Each deck took 17
+to 19 minutes a corner there, eight runs side by side on the 8 cores.
