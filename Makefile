@@ -109,14 +109,13 @@ clean:
 # README test command: unit tests, the logic's reset test, then every
 # configuration, side by side, each exit code checked.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# Runs at a time for each configuration: four times the cores. The runs are
-# CPU-bound single-thread ngspice processes of about 60 MB. signoff starts them
-# in the order of the rows, the specification's table first, so chain_recal,
-# whose rows are the project's own, waits behind the locked benches; with more
-# jobs it starts when the first of them end (26 minutes in, in the CI run of
-# commit c804bd9). The planted faults share the jobs four ways, so calmodel's
+# Runs at a time for each configuration: two times the cores. The runs are
+# CPU-bound single-thread ngspice processes of about 60 MB; each chain run starts
+# two of them (the first calibration and the recalibration, benches/chain.py), so
+# that the recalibration rows, which come after the specification's table, start
+# in the first minute. The planted faults share the jobs four ways, so calmodel's
 # four corners run in one wave (doc/cpu_time.rst).
-SIGNOFF_JOBS ?= $(shell echo $$(( 4 * $$(nproc) )))
+SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 
 .PHONY: check
 check: setup test

@@ -8,15 +8,17 @@ order of the rows, the longest first, and the planted faults run after every row
 Schedule
 --------
 
-Written before the full CI run that follows the change of integration method in the two
-co-simulated decks, with four jobs a core. Minutes are CPU minutes of single runs on this machine
-with no more runs than cores: chain and chain_recal from the trapezoidal runs at the four corners
-(``signoff sim``, eight side by side, 17.1 to 19.2 minutes, section "Integration method of the
-co-simulated decks"), calmodel from its last samples in the CI run of commit 0979df6 (started
-when the load had eased, 4.2 minutes), a 60 ns slice of calmodel's core run at tt (133 s beside
-eight other runs), trim from a 60 ns slice at tt (121 s, so about 5.5 minutes for 165 ns), the
-others from that CI run. The circuit and its device count are those of that run; only the two
-decks' method changed.
+Written before the full CI run that follows the change of the chain bench into a command bench
+(``benches/chain.py``): each of its four runs starts the first-calibration deck and the
+recalibration deck side by side, two ngspice processes, and the recalibration rows read its
+figures, so both decks start in the first minute. ``make check`` gives signoff two jobs a core
+(16 on 8 cores). Minutes are CPU minutes of single runs on this machine with no more runs than
+cores, as in the schedule before this change: the two chain decks from the trapezoidal runs at
+the four corners (``signoff sim``, eight side by side, 17.1 to 19.2 minutes, section "Integration
+method of the co-simulated decks"), calmodel from its last samples in the CI run of commit
+0979df6 (4.2 minutes), trim from a 60 ns slice at tt (121 s, so about 5.5 minutes for 165 ns), the
+others from that CI run. The circuit and its device count are those of the CI run of commit
+c804bd9; only the way the two chain decks are started changes.
 
 .. list-table::
    :header-rows: 1
@@ -26,16 +28,12 @@ decks' method changed.
      - Runs
      - Minutes each
      - CPU-minutes
-   * - nuthatch_lo, chain_recal
-     - 465 ns, channel move, 20 ns en pulse, recalibration, trapezoidal
-     - 4 corners
-     - 18.5
-     - 74
    * - nuthatch_lo, chain
-     - 420 ns, first calibration, logic co-simulated, trapezoidal
-     - 4 corners
+     - two decks side by side: 420 ns first calibration and 465 ns channel move, 20 ns en
+       pulse and recalibration, logic co-simulated, trapezoidal
+     - 4 corners, two processes each
      - 18.5
-     - 74
+     - 148
    * - nuthatch_lo, calmodel
      - 111 ns core run at nine codes, comparator bisection, model fit, two model runs
      - 4 corners and 10 samples at tt
@@ -73,21 +71,21 @@ decks' method changed.
      - 18
 
 The rows of both configurations come to about 368 CPU-minutes and the faults to 19 more, 387 in
-all, against 476 in the schedule before: the trapezoidal method takes about 64 CPU-minutes off
-the two chain decks, and the calmodel and trim runs cost less than that schedule assumed from
-runs that shared the cores. On 8 cores that is at least 48 minutes. ``signoff run`` starts the
-runs in the order of the rows, the specification's table first whatever the order of the
-configuration's includes (a first CI run of this change, with the recalibration rows in a file
-included ahead of the table and 16 jobs, started the chain and calmodel first and was stopped
-after 7 minutes), so chain_recal, whose rows are the project's own, queues behind every locked
-bench. ``make check`` therefore gives signoff four jobs a core: 32 runs share the 8 cores from the
-start, chain_recal starts when the first of them end, and the four faults get eight jobs each,
-so the preamp fault's calmodel runs take one wave. A processor-sharing model of this order (8
-cores, 32 jobs, qvco_core beside it, the minutes above) starts chain_recal at about 20 minutes
-and ends the rows at about 48.5 and the faults about 5 minutes later: about 54 minutes, under
-the 60 that CI must end within and over the 45 aimed at. The same model gives about 59 minutes with
-16 jobs and 62 with 8. On 2 cores the same 387 CPU-minutes take about 3.3 hours, over the two hours
-that CI must end within there; ci_time stays in ``signoff/pending``.
+all, as before: the change moves work in time, not in amount. On 8 cores that is at least 48
+minutes. A processor-sharing model of signoff's order (the runs start in the order of the rows,
+the specification's table first, at most 16 at a time; the planted faults after every row, four
+jobs each; qvco_core beside it, its DRC, LVS and extraction on one process for the first few
+minutes; every process at full speed while there are no more than 8, else an equal share of the 8
+cores; the minutes above) starts all eight chain processes at minute 0 and ends them at about
+46, the other rows by 46 and the faults about 5 minutes later: about 51 minutes, under the 60
+that CI must end within and over the 45 aimed at. The model gives about 55 minutes with 8 jobs
+(the preamp fault's four calmodel runs then take two waves of two jobs) and 51 with 32, which
+stretched the calmodel and trim runs more than the model's share in the CI run of commit c804bd9
+(section "Measured"); 16 jobs keep at most about 20 processes on the 8 cores. The model takes no
+cost for sharing a core: the CI run of commit c804bd9 ended its rows 15 minutes after its model
+said, partly the late start of the recalibration that this change removes. On 2 cores the same
+387 CPU-minutes take about 3.3 hours, over the two hours that CI must end within there; ci_time
+stays in ``signoff/pending``.
 
 Integration method of the co-simulated decks
 --------------------------------------------

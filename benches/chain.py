@@ -1,0 +1,70 @@
+"""Command bench chain: the first calibration and the recalibration, side by side.
+
+Each run starts the two co-simulated decks of the whole IP at once, one ngspice
+process each: benches/chain.sp (the first calibration in the upper half of the
+band) and benches/chain_recal.sp (a channel move to the lower half, a 20 ns en
+pulse and the recalibration). Both take about the same time, so the
+recalibration's figures come in the first wave of a signoff run rather than
+after every bench of the specification's table (doc/cpu_time.rst). The posts
+of the two decks then judge their records and print their figures, which do not
+share a name. The run fails if either deck or either post fails.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+RUN = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "chain")).resolve()
+DECKS = (("chain.sp", "post_chain.py"), ("chain_recal.sp", "post_chain_recal.py"))
+
+
+def compose(template, includes):
+    """The template deck, with the corner's header and cells after its title line, in RUN."""
+    lines = (ROOT / "benches" / template).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    deck = RUN / template
+    deck.write_text("\n".join([lines[0], *(f".include {path}" for path in includes),
+                               *lines[1:]]) + "\n")
+    return deck
+
+
+def main():
+    try:
+        includes = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        print(f"no figure: {missing} is not set: the chain bench runs under signoff",
+              file=sys.stderr)
+        return 1
+    RUN.mkdir(parents=True, exist_ok=True)
+
+    runs = []
+    for template, _ in DECKS:
+        deck = compose(template, includes)
+        log = open(RUN / deck.with_suffix(".log").name, "w")
+        runs.append((deck, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=RUN,
+                                                 stdout=log, stderr=subprocess.STDOUT)))
+    failed = False
+    for deck, log, process in runs:
+        code = process.wait()
+        log.close()
+        text = (RUN / log.name).read_text()
+        if code != 0 or "\nError" in text:
+            print(f"no figure: ngspice failed on {deck.name}, see {Path(log.name).name}",
+                  file=sys.stderr)
+            failed = True
+    if failed:
+        return 1
+
+    env = dict(os.environ, SIGNOFF_DIR=str(RUN))
+    for _, post in DECKS:
+        result = subprocess.run([sys.executable, str(ROOT / "benches" / post)], env=env,
+                                cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                text=True)
+        sys.stdout.write(result.stdout)
+        sys.stderr.write(result.stderr)
+        failed |= result.returncode != 0
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -54,7 +54,7 @@ which gates nothing, as does the 6 GHz stretch row of the tuning range, missed a
 On a fresh machine with the EDA tools and the kit under `$PDK_ROOT`:
 
 ```
-make main     # builds everything, runs the first calibration at tt: phase before and after, time to cal_done
+make main     # builds everything, runs the chain at tt: the first calibration and the recalibration, side by side
 make check    # unit tests, the logic's reset test, and `signoff run` on every configuration
 ```
 

@@ -15,7 +15,10 @@ minutes (a scratch configuration without a locked table had taken the included f
 first, which is why it was tried). Four jobs a core brought the start forward from 48 to 26
 minutes, not to the first minute, and stretched the calmodel and trim runs by up to six.
 
-Fix: not built. The way left open is one chain bench, a command bench that runs the
-first-calibration and recalibration decks side by side in each of its runs and prints the
-figures of both, with the recalibration rows reading that bench, so that both start in the first
-minute; then fewer jobs a core. ci_time stays in signoff/pending.
+Fix: one chain bench, a command bench (benches/chain.py) that starts the first-calibration and
+the recalibration decks side by side in each of its runs, two ngspice processes, and prints the
+figures of both posts; the recalibration rows read that bench, so both decks start in the first
+minute. `make check` gives signoff two jobs a core instead of four. A run of the new bench at tt
+and ss_hot (`signoff sim`, the two corners side by side, four processes) gave the figures of the
+CI run of commit c804bd9 to the last printed digit (0.167 and 0.274 degree after the first
+calibration, 0.506 and 0.221 after the recalibration) in about 19 minutes.
