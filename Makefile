@@ -109,13 +109,14 @@ clean:
 # README test command: unit tests, the logic's reset test, then every
 # configuration, side by side, each exit code checked.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# Runs at a time for each configuration: two times the cores. The runs are
-# CPU-bound single-thread ngspice processes of about 60 MB; each chain run starts
-# two of them (the first calibration and the recalibration, benches/chain.py), so
-# that the recalibration rows, which come after the specification's table, start
-# in the first minute. The planted faults share the jobs four ways, so calmodel's
-# four corners run in one wave (doc/cpu_time.rst).
-SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+# Runs at a time for each configuration: one a core. The runs are CPU-bound
+# single-thread ngspice processes; each chain run starts two of them (the first
+# calibration and the recalibration, benches/chain.py), so that the
+# recalibration rows, which come after the specification's table, start in the
+# first minute. More jobs than cores cost CPU time: with two a core the calmodel
+# and trim runs took about 1.5 times the CPU time of the schedule
+# (doc/cpu_time.rst, "Measured").
+SIGNOFF_JOBS ?= $(shell nproc)
 
 .PHONY: check
 check: setup test

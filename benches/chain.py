@@ -1,14 +1,4 @@
-"""Command bench chain: the first calibration and the recalibration, side by side.
-
-Each run starts the two co-simulated decks of the whole IP at once, one ngspice
-process each: benches/chain.sp (the first calibration in the upper half of the
-band) and benches/chain_recal.sp (a channel move to the lower half, a 20 ns en
-pulse and the recalibration). Both take about the same time, so the
-recalibration's figures come in the first wave of a signoff run rather than
-after every bench of the specification's table (doc/cpu_time.rst). The posts
-of the two decks then judge their records and print their figures, which do not
-share a name. The run fails if either deck or either post fails.
-"""
+"""Chain bench: the first calibration and the recalibration decks, run side by side."""
 import os
 import subprocess
 import sys

@@ -1,24 +1,26 @@
 CPU time per bench
 ==================
 
-Each run is one ngspice process on one thread. ``make check`` runs ``signoff run`` on the two
+Each run is one ngspice process on one thread, and each chain run two. ``make check`` runs ``signoff run`` on the two
 configurations side by side on the 8 cores of a CI machine; within each, the benches start in the
 order of the rows, the longest first, and the planted faults run after every row.
 
 Schedule
 --------
 
-Written before the full CI run that follows the change of the chain bench into a command bench
-(``benches/chain.py``): each of its four runs starts the first-calibration deck and the
-recalibration deck side by side, two ngspice processes, and the recalibration rows read its
-figures, so both decks start in the first minute. ``make check`` gives signoff two jobs a core
-(16 on 8 cores). Minutes are CPU minutes of single runs on this machine with no more runs than
-cores, as in the schedule before this change: the two chain decks from the trapezoidal runs at
-the four corners (``signoff sim``, eight side by side, 17.1 to 19.2 minutes, section "Integration
-method of the co-simulated decks"), calmodel from its last samples in the CI run of commit
-0979df6 (4.2 minutes), trim from a 60 ns slice at tt (121 s, so about 5.5 minutes for 165 ns), the
-others from that CI run. The circuit and its device count are those of the CI run of commit
-c804bd9; only the way the two chain decks are started changes.
+Written before the full CI run of the chain as a command bench (``benches/chain.py``) with the
+KLU solver and one job a core. Each of the chain's four runs starts the first-calibration deck
+and the recalibration deck side by side, two ngspice processes, and the recalibration rows read
+its figures, so both decks start in the first minute. ``make check`` gives signoff one job a core
+(8 on 8 cores), and both configurations set ``options = "klu"``: on a 30 ns slice of the chain at
+tt, KLU took the same 7,057 time points and 17,606 iterations in 58.7 s against 62.4 s
+(factoring 2.8 s against 5.8 s; loading the devices takes 51 s of either). Minutes are CPU
+minutes of single runs on this machine with no more runs than cores, without KLU, as in the
+schedule before: the two chain decks from the trapezoidal runs at the four corners (``signoff
+sim``, eight side by side, 17.1 to 19.2 minutes, section "Integration method of the co-simulated
+decks"), calmodel from its last samples in the CI run of commit 0979df6 (4.2 minutes), trim from
+a 60 ns slice at tt (121 s, so about 5.5 minutes for 165 ns), the others from that CI run. The
+circuit and its device count are those of the CI run of commit c804bd9.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +58,7 @@ c804bd9; only the way the two chain decks are started changes.
      - 4
    * - nuthatch_lo, fault preamp_input_shrunk
      - calmodel, residual_phase only
-     - 4 corners, in one wave with four jobs
+     - 4 corners, in two waves of two jobs
      - 4.3
      - 17
    * - nuthatch_lo, faults bias_startup_branch_removed, dac_select_tied, sar_trial_kept
@@ -71,21 +73,19 @@ c804bd9; only the way the two chain decks are started changes.
      - 18
 
 The rows of both configurations come to about 368 CPU-minutes and the faults to 19 more, 387 in
-all, as before: the change moves work in time, not in amount. On 8 cores that is at least 48
-minutes. A processor-sharing model of signoff's order (the runs start in the order of the rows,
-the specification's table first, at most 16 at a time; the planted faults after every row, four
-jobs each; qvco_core beside it, its DRC, LVS and extraction on one process for the first few
-minutes; every process at full speed while there are no more than 8, else an equal share of the 8
-cores; the minutes above) starts all eight chain processes at minute 0 and ends them at about
-46, the other rows by 46 and the faults about 5 minutes later: about 51 minutes, under the 60
-that CI must end within and over the 45 aimed at. The model gives about 55 minutes with 8 jobs
-(the preamp fault's four calmodel runs then take two waves of two jobs) and 51 with 32, which
-stretched the calmodel and trim runs more than the model's share in the CI run of commit c804bd9
-(section "Measured"); 16 jobs keep at most about 20 processes on the 8 cores. The model takes no
-cost for sharing a core: the CI run of commit c804bd9 ended its rows 15 minutes after its model
-said, partly the late start of the recalibration that this change removes. On 2 cores the same
-387 CPU-minutes take about 3.3 hours, over the two hours that CI must end within there; ci_time
-stays in ``signoff/pending``.
+all, about 364 with KLU's 6%. On 8 cores that is at least 46 minutes. A processor-sharing model
+of signoff's order (the runs start in the order of the rows, the specification's table first, at
+most 8 at a time; the planted faults after every row, two jobs each; qvco_core beside it, its
+DRC, LVS and extraction on one process for the first few minutes) gives, with every process at
+full speed while there are no more than 8, about 44 minutes to the end of the rows and 52 in all:
+the preamp fault's four calmodel runs take two waves of two jobs after the rows. With the cost
+of sharing that the stopped CI run below showed (CPU time per run 1 + 0.33 (n/8 - 1) times the
+schedule's with n processes on the 8 cores) the model gives about 50 minutes to the end of the
+rows and 58 in all, with 16 jobs 71 (that run was heading for about 70). The chain runs keep
+about 13 processes on the cores for their first 30 minutes. That is under the 60 minutes that CI
+must end within, by little, and over the 45 aimed at. On 2 cores the 364 CPU-minutes take about
+3 hours, over the two hours that CI must end within there; ci_time stays in
+``signoff/pending``.
 
 Integration method of the co-simulated decks
 --------------------------------------------
@@ -161,6 +161,19 @@ no rejected points, so trap gains nothing there (tune at tt, 45 ns: 13,805 point
 
 Measured
 --------
+
+A CI run of commit 652f083 (the chain as a command bench, 16 jobs, no KLU), ``.ci/run`` on a
+clean clone with an empty HOME and nothing else running, was stopped 44 minutes after its rows
+began, when it was heading for about 70 minutes. The eight chain processes, calmodel's runs and
+then trim's kept about 20 processes on the 8 cores for the first 40 minutes, and each run took
+more CPU time than alone: calmodel's core run 5.6 to 6.1 CPU-minutes against about 4.1, each trim
+run 7.8 to 8.5 against 5.5, and the chain decks 17 CPU-minutes each at 44 minutes, not yet done,
+against 18.5 in all when eight ran side by side. CPU times are from /proc, sampled every 10 s by a
+script outside the project. A larger step is no way out for the chain: with trap at 10 ps the
+chain at ss_hot took 78,649 time points against about 99,500 at 5 ps but as long, 18.5 minutes,
+and moved the error after calibration from 0.274 to 0.293 degree (``signoff sim`` of a scratch
+clone, the four corners side by side, stopped after the first ended).
+
 
 The CI run of commit c804bd9 (trapezoidal chain decks, four jobs a core) ended green in 69.3
 minutes (09:23:19 to 10:32:34), ``.ci/run`` on a clean clone with an empty HOME and nothing else
