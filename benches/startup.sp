@@ -41,7 +41,8 @@ inoise_q q_p q_n dc 0 trrandom(2 10p 0 {noise_sigma} 0)
 .include $ROOT/spice/tank_coil.spice
 .include $ROOT/spice/qvco_core_wires.spice
 .include $ROOT/benches/mixer_quad.spice
-.options method=gear reltol=1e-3
+* Sparse 1.3 rather than the configuration's KLU: ngspice runs no .noise with KLU.
+.options method=gear reltol=1e-3 sparse
 
 .control
 * noise sizing at the enabled operating point

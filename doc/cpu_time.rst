@@ -14,7 +14,8 @@ and the recalibration deck side by side, two ngspice processes, and the recalibr
 its figures, so both decks start in the first minute. ``make check`` gives signoff one job a core
 (8 on 8 cores), and both configurations set ``options = "klu"``: on a 30 ns slice of the chain at
 tt, KLU took the same 7,057 time points and 17,606 iterations in 58.7 s against 62.4 s
-(factoring 2.8 s against 5.8 s; loading the devices takes 51 s of either). Minutes are CPU
+(factoring 2.8 s against 5.8 s; loading the devices takes 51 s of either). The startup bench
+keeps Sparse 1.3 (``.options sparse`` in its deck), since ngspice runs no .noise with KLU. Minutes are CPU
 minutes of single runs on this machine with no more runs than cores, without KLU, as in the
 schedule before: the two chain decks from the trapezoidal runs at the four corners (``signoff
 sim``, eight side by side, 17.1 to 19.2 minutes, section "Integration method of the co-simulated
@@ -79,13 +80,21 @@ most 8 at a time; the planted faults after every row, two jobs each; qvco_core b
 DRC, LVS and extraction on one process for the first few minutes) gives, with every process at
 full speed while there are no more than 8, about 44 minutes to the end of the rows and 52 in all:
 the preamp fault's four calmodel runs take two waves of two jobs after the rows. With the cost
-of sharing that the stopped CI run below showed (CPU time per run 1 + 0.33 (n/8 - 1) times the
-schedule's with n processes on the 8 cores) the model gives about 50 minutes to the end of the
-rows and 58 in all, with 16 jobs 71 (that run was heading for about 70). The chain runs keep
-about 13 processes on the cores for their first 30 minutes. That is under the 60 minutes that CI
-must end within, by little, and over the 45 aimed at. On 2 cores the 364 CPU-minutes take about
-3 hours, over the two hours that CI must end within there; ci_time stays in
-``signoff/pending``.
+of sharing that the stopped CI run of commit 652f083 showed (CPU time per run 1 + 0.33 (n/8 - 1)
+times the schedule's with n processes on the 8 cores) the model gives about 50 minutes to the end
+of the rows and 58 in all, with 16 jobs 71. The chain runs keep about 13 processes on the cores
+for their first 30 minutes.
+
+The CI run of commit f3383f5 (this schedule, with KLU also in the startup deck) measured more:
+412 CPU-minutes of simulation in all (chain 161, trim 87, calmodel 70, startup 29, tune 24,
+dac_step 14, the preamp fault 12, qvco_core's core runs 12), the rows ending 54 minutes in and the
+faults about 8 minutes later (section "Measured"). The same model with those CPU times gives 64
+minutes. This run, with the startup deck back on Sparse 1.3 and nothing else changed, is
+therefore expected to take about 62 to 64 minutes, over the 60 that CI must end within and the 45
+aimed at. The 412 CPU-minutes alone need 52 minutes of 8 fully used cores, and the preamp fault's
+two waves of calmodel after the rows add 8, so with one job a core no order of these runs brings CI under 60 minutes
+on 8 cores; ci_time stays in ``signoff/pending`` with the measured time. On 2 cores the 412
+CPU-minutes take about 3.4 hours.
 
 Integration method of the co-simulated decks
 --------------------------------------------
@@ -161,6 +170,51 @@ no rejected points, so trap gains nothing there (tune at tt, 45 ns: 13,805 point
 
 Measured
 --------
+
+The CI run of commit f3383f5 (the chain as a command bench, KLU in both configurations, 8 jobs),
+``.ci/run`` on a clean clone with an empty HOME and nothing else running, took 64.3 minutes
+(16:23:31 to 17:27:47) and failed: the startup bench runs .noise before its transient, and
+ngspice runs no .noise with KLU, so startup_time had no value at any corner. Every other figure
+came out; those of the chain, calmodel and bias agree with the run of commit c804bd9 (without
+KLU) to within 0.00014 degree, 0.001 degree before calibration and 1e-5 ns. The rows of
+nuthatch_lo took 54 minutes (3248 s) and its faults 10 (593 s, the preamp fault's four calmodel
+runs in two waves of two jobs, on about two busy cores); qvco_core passed beside it (its rows
+395 s). Over the rows the cores were 7.6 busy on average until the 51st minute. CPU-minutes of
+each bench, from /proc sampled every 10 s by a script outside the project:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+   * - chain (two decks a run)
+     - 4 corners
+     - 161
+   * - trim
+     - 4 corners and 10 samples
+     - 87
+   * - calmodel
+     - 4 corners and 10 samples
+     - 70
+   * - startup (transients after the failed .noise)
+     - 4 corners
+     - 29
+   * - tune
+     - 4 corners
+     - 24
+   * - dac_step
+     - 4 corners
+     - 14
+   * - fault preamp_input_shrunk (calmodel)
+     - 4 corners
+     - 12
+   * - qvco_core core bench
+     - 4 corners
+     - 12
+   * - dac, bias, comparator_check, sar_flow, the other faults, DRC and LVS
+     -
+     - about 3
 
 A CI run of commit 652f083 (the chain as a command bench, 16 jobs, no KLU), ``.ci/run`` on a
 clean clone with an empty HOME and nothing else running, was stopped 44 minutes after its rows
