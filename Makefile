@@ -13,7 +13,7 @@ CELLS    := bias_gen qvco_core lo_buffer phase_detector comparator trim_dac
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all setup netlists sim main test signoff dac-step trim-sweep trim-estimate chain-ramp chain-long crossings datasheet-plots clean
+.PHONY: all setup netlists sim main test signoff dac-step trim-sweep trim-estimate chain-ramp chain-long supply crossings datasheet-plots clean
 
 all: netlists logic model layout
 
@@ -93,6 +93,10 @@ chain-ramp: all
 chain-long: all
 	$(call side_by_side,signoff sim $(CONFIG) chain_long --corner $$item --samples 0 \
 	  --out $(RECORDED)/chain_long_$$item,$(CORNERS),chain_long)
+
+# Supply current of each block at tt, for the datasheet's power table.
+supply: all
+	signoff sim $(CONFIG) supply --corner tt --samples 0 --out $(RECORDED)/supply_tt
 
 crossings: all
 	$(call side_by_side,failed=0; for bench in $(CROSSING_BENCHES); do \
