@@ -171,6 +171,18 @@ no rejected points, so trap gains nothing there (tune at tt, 45 ns: 13,805 point
 Measured
 --------
 
+The CI run of commit 6cd4356 (the schedule above, the startup deck on Sparse 1.3) ended green in
+69.0 minutes (17:29:12 to 18:38:11), ``.ci/run`` on a clean clone with an empty HOME; beside it
+ran only light work of other processes (xschem netlisting and PNG rendering of schematics, no
+simulation). The rows of nuthatch_lo took 59 minutes (3542 s) and its faults 9.8 (585 s);
+qvco_core passed beside it (its rows 413 s). The recalibration started in the first minute, as
+intended, but the runs took more CPU time than in the run of commit f3383f5: 454 CPU-minutes in
+all (chain 166, trim 99, calmodel 72, startup 39, tune 29, the preamp fault 18, dac_step 16,
+qvco_core's core runs 13). Every figure agrees with the run of commit c804bd9 to four digits. So
+the CI time is 63 to 69 minutes over three runs of this workload, against 60, and ci_time stays
+in ``signoff/pending``: the runs need about 52 to 57 minutes of 8 fully used cores, and the
+preamp fault's two waves of calmodel add 8 to 10 after the rows.
+
 The CI run of commit f3383f5 (the chain as a command bench, KLU in both configurations, 8 jobs),
 ``.ci/run`` on a clean clone with an empty HOME and nothing else running, took 64.3 minutes
 (16:23:31 to 17:27:47) and failed: the startup bench runs .noise before its transient, and
@@ -179,7 +191,7 @@ came out; those of the chain, calmodel and bias agree with the run of commit c80
 KLU) to within 0.00014 degree, 0.001 degree before calibration and 1e-5 ns. The rows of
 nuthatch_lo took 54 minutes (3248 s) and its faults 10 (593 s, the preamp fault's four calmodel
 runs in two waves of two jobs, on about two busy cores); qvco_core passed beside it (its rows
-395 s). Over the rows the cores were 7.6 busy on average until the 51st minute. CPU-minutes of
+395 s). Over the rows the cores were 7.6 busy cores on average until the 51st minute. CPU-minutes of
 each bench, from /proc sampled every 10 s by a script outside the project:
 
 .. list-table::

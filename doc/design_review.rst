@@ -263,9 +263,12 @@ finding whose test runs in every CI run, "recorded run" one covered by a make ta
        20 ns en pulse, recalibration, 465 ns) run side by side; the two-calibration chain stays
        as the recorded ``make chain-long`` for recal_phase_moved. Both co-simulated decks
        integrate with the trapezoidal method (design note "Co-simulated decks cost a third more
-       with the gear method"), and ``make check`` gives signoff four jobs a core, so that
-       chain_recal, whose rows queue after the specification's table, starts earlier. The CI
-       run of commit c804bd9 still took 69 minutes: chain_recal started 26 minutes in.
+       with the gear method"). The chain is a command bench that starts both decks side by side
+       in each run, so that the recalibration, whose rows queue after the specification's
+       table, starts in the first minute (design note "The recalibration bench starts late in
+       CI"); the solver is KLU and ``make check`` gives signoff one job a core. CI still takes
+       about 63 minutes: the runs come to about 412 CPU-minutes and the preamp fault's calmodel
+       runs take two waves after the rows (``doc/cpu_time.rst``).
      - ``doc/cpu_time.rst``, the CI log, ci_time in ``signoff/pending``.
      - CI
    * - T6

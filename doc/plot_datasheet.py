@@ -1,10 +1,15 @@
 """usage: python3 doc/plot_datasheet.py RUN SWEEP OUT
        python3 doc/plot_datasheet.py --rows RUN CORE_RUN
+       python3 doc/plot_datasheet.py --image-rejection RUN
 
 RUN: a signoff output folder of nuthatch_lo, SWEEP: the folder of make trim-sweep,
 OUT: the folder for the PNG files. --rows prints the datasheet's table of rows from
-the spec/table.md of RUN and of CORE_RUN (the folder of qvco_core).
+the spec/table.md of RUN and of CORE_RUN (the folder of qvco_core). --image-rejection
+prints the image rejection that RUN's worst phase error after calibration and amplitude
+imbalance give at each corner, from its spec/values.csv.
 """
+import csv
+import math
 import re
 import sys
 import tomllib
@@ -208,7 +213,55 @@ def rows(run, core_run):
             print(f"| {about} | {bound} | {value} | {where} | {origin} | {status} |")
 
 
+# IMAGE REJECTION
+# Rows whose figure is the I/Q phase error after a calibration, and the amplitude row.
+PHASE_ROWS = ("main_corners", "recal_phase", "residual_phase", "residual_phase_mismatch")
+AMPLITUDE_ROWS = ("amp_imbalance", "amp_imbalance_mismatch")
+
+
+def image_rejection_db(phase_deg, imbalance_db):
+    """Image rejection of a quadrature mixer whose LO has this phase and gain error."""
+    gain = 10 ** (imbalance_db / 20)
+    phase = math.radians(phase_deg)
+    wanted = 1 + 2 * gain * math.cos(phase) + gain ** 2
+    image = 1 - 2 * gain * math.cos(phase) + gain ** 2
+    return 10 * math.log10(wanted / image)
+
+
+def worst_by_corner(values, names):
+    """The largest value of the named rows at each corner, and the row it came from."""
+    found = {}
+    for row in values:
+        if row["row"] not in names:
+            continue
+        corner = "tt, ten mismatch samples" if "sample" in row["where"] else row["where"]
+        value = abs(float(row["value"]))
+        if corner not in found or value > found[corner][0]:
+            found[corner] = (value, row["row"])
+    return found
+
+
+def image_rejection(run):
+    path = run / "spec" / "values.csv"
+    with open(path, newline="") as handle:
+        values = list(csv.DictReader(handle))
+    phases, amplitudes = worst_by_corner(values, PHASE_ROWS), worst_by_corner(values, AMPLITUDE_ROWS)
+    corners = [*CORNERS, "tt, ten mismatch samples"]
+    missing = [c for c in corners if c not in phases or c not in amplitudes]
+    if missing:
+        sys.exit(f"{path}: no phase or amplitude figure at {', '.join(missing)}")
+    print("| Corner | Phase error (deg) | Amplitude imbalance (dB) | Image rejection (dB) |")
+    print("|---|---|---|---|")
+    for corner in corners:
+        (phase, phase_row), (imbalance, _) = phases[corner], amplitudes[corner]
+        print(f"| {corner} | {phase:.3f} ({phase_row}) | {imbalance:.3f} | "
+              f"{image_rejection_db(phase, imbalance):.1f} |")
+
+
 def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "--image-rejection":
+        image_rejection(Path(sys.argv[2]))
+        return
     if len(sys.argv) == 4 and sys.argv[1] == "--rows":
         rows(Path(sys.argv[2]), Path(sys.argv[3]))
         return

@@ -13,8 +13,9 @@ it, with the main curves.
 
 ## Results
 
-Figures are from the CI run of commit c804bd9 (`.ci/run` on a clean clone with an empty HOME,
-`signoff run` on both configurations, 69 minutes; `doc/cpu_time.rst`). Every bench that holds
+Figures are from the CI run of commit 6cd4356 (`.ci/run` on a clean clone with an empty HOME,
+`signoff run` on both configurations, 69 minutes, over the 60 that CI must end within;
+`doc/cpu_time.rst`). Every bench that holds
 qvco_core simulates its extracted layout (Magic, wiring capacitance), with the other blocks as
 schematics. The worst of the four corners is given; "tt, 10 samples" is the fixed-seed mismatch
 run. nuthatch_lo ends `SIGNOFF OPEN`, every failing item standing in `signoff/pending`, and

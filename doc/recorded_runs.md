@@ -210,3 +210,11 @@ gate). About 8 CPU-minutes a run.
   four netlists, all within the 0.25 of detector_settling.
 - The estimate serves the benches that hold the core as xcore at the top level. The chain holds it
   inside nuthatch_lo, and crossings/crossings.toml still simulates the schematic with no estimate.
+
+## Supply current by block
+
+`make supply` on commit aaa4972, at tt only, extracted core, LO at 5.33 GHz: bias_gen 0.506 mA,
+qvco_core 7.677 mA, lo_buffer I 4.992 mA and Q 4.999 mA, comparator (idle) 0.114 mA, trim_dac
+0.130 mA, select drivers 0.00001 mA; 18.42 mA and 22.10 mW in all, without the logic. The other
+corners were not run. The datasheet's section "Supply current" sets these against the power
+budget.

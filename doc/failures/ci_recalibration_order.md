@@ -18,7 +18,12 @@ minutes, not to the first minute, and stretched the calmodel and trim runs by up
 Fix: one chain bench, a command bench (benches/chain.py) that starts the first-calibration and
 the recalibration decks side by side in each of its runs, two ngspice processes, and prints the
 figures of both posts; the recalibration rows read that bench, so both decks start in the first
-minute. `make check` gives signoff two jobs a core instead of four. A run of the new bench at tt
+minute. `make check` gives signoff one job a core instead of four, and the configurations use the KLU solver. A run of the new bench at tt
 and ss_hot (`signoff sim`, the two corners side by side, four processes) gave the figures of the
 CI run of commit c804bd9 to the last printed digit (0.167 and 0.274 degree after the first
 calibration, 0.506 and 0.221 after the recalibration) in about 19 minutes.
+
+Result: in the CI run of commit 6cd4356 the recalibration started in the first minute and its
+figures agree with the earlier runs to four digits, but CI still took 69 minutes: the runs need
+more CPU time than the 8 cores give in 60 minutes with the faults after the rows
+(doc/cpu_time.rst, "Measured"). ci_time stays in signoff/pending.
