@@ -23,7 +23,8 @@ setup:
 netlists: $(NETLISTS)
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder, so it gets its own.
-$(BUILD)/xschem/%.spice: xschem/%.sch
+# The symbol sets the port order of the netlist, so it is a prerequisite too.
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(BUILD)/xschem_home/.xschem
 	HOME=$(abspath $(BUILD)/xschem_home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
