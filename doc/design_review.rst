@@ -291,9 +291,12 @@ finding whose test runs in every CI run, "recorded run" one covered by a make ta
    * - T8
      - The schematics are devices joined by labels.
      - moderate
-     - Not done in this build; listed in ``signoff/pending`` (schematics_drawn).
-     - none yet
-     - none
+     - Every leaf cell redrawn in xschem with wires, supplies at top and bottom, and a symbol of
+       its own; first cuts, with the names of most inner nets of bias_gen and the comparator
+       still to restore (``signoff/pending``, schematics_drawn).
+     - ``tests/test_netlists.py`` against device lists written from the schematics before the
+       redraw; LVS of qvco_core on the redrawn netlist (``signoff run --only lvs``).
+     - pytest in CI; not yet a full CI run
    * - T9
      - The crossings were not rerun on the final circuit.
      - moderate
