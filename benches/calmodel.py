@@ -11,6 +11,7 @@ from scipy.signal import lfilter
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from post_common import BAND, LO_FLOOR, MeasurementError, fail, figure  # noqa: E402
+from post_common import compose as compose_deck  # noqa: E402
 from measurement import (  # noqa: E402
     cycle_envelope, frequency, iq_phase_deg, read_wrdata, sine_fit)
 
@@ -62,12 +63,7 @@ def run_ngspice(deck, log):
 
 
 def compose(template, includes=()):
-    """The template deck, with the given includes after its title line, in RUN."""
-    lines = (ROOT / "benches" / template).read_text().replace("$ROOT", str(ROOT)).splitlines()
-    deck = RUN / template
-    deck.write_text("\n".join([lines[0], *(f".include {path}" for path in includes),
-                               *lines[1:]]) + "\n")
-    return deck
+    return compose_deck(template, RUN, includes)
 
 
 def corner_includes():

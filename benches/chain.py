@@ -4,18 +4,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from post_common import compose  # noqa: E402
+
 ROOT = Path.cwd()
 RUN = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "chain")).resolve()
 DECKS = (("chain.sp", "post_chain.py"), ("chain_recal.sp", "post_chain_recal.py"))
-
-
-def compose(template, includes):
-    """The template deck, with the corner's header and cells after its title line, in RUN."""
-    lines = (ROOT / "benches" / template).read_text().replace("$ROOT", str(ROOT)).splitlines()
-    deck = RUN / template
-    deck.write_text("\n".join([lines[0], *(f".include {path}" for path in includes),
-                               *lines[1:]]) + "\n")
-    return deck
 
 
 def main():
@@ -29,7 +24,7 @@ def main():
 
     runs = []
     for template, _ in DECKS:
-        deck = compose(template, includes)
+        deck = compose(template, RUN, includes)
         log = open(RUN / deck.with_suffix(".log").name, "w")
         runs.append((deck, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=RUN,
                                                  stdout=log, stderr=subprocess.STDOUT)))

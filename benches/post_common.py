@@ -80,3 +80,13 @@ def load_chain(name, t_enable):
     record = load(name)
     check_record(record["time"], t_enable, {"lo_i": record["lo_i"], "lo_q": record["lo_q"]})
     return record, 0.5 * float(np.max(record["enable"]))
+
+
+def compose(template, run, includes=()):
+    """The bench template, with the given includes after its title line, written to run."""
+    root = Path.cwd()
+    lines = (root / "benches" / template).read_text().replace("$ROOT", str(root)).splitlines()
+    deck = Path(run) / template
+    deck.write_text("\n".join([lines[0], *(f".include {path}" for path in includes),
+                               *lines[1:]]) + "\n")
+    return deck
