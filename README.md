@@ -63,7 +63,7 @@ make check    # unit tests, the logic's reset test, and `signoff run` on every c
 for their time, are `make trim-sweep` (all 64 codes at the four corners), `make chain-ramp` (the
 whole chain through a 2 us supply ramp at the four corners), `make chain-long` (the 840 ns chain
 with both calibrations, for the phase with the upper channel's code after the move),
-`make crossings` (the shortest
+`make supply` (the supply current of each block at tt), `make crossings` (the shortest
 bench of each block at the specification's crossings, `crossings/crossings.toml`) and
 `make trim-estimate` (the trim bench at tt and ss_hot on the core's schematic with its wiring
 estimate, `spice/qvco_core_estimate.spice`, and on the extracted core). `make layout`
