@@ -25,17 +25,15 @@ def main():
     runs = []
     for template, _ in DECKS:
         deck = compose(template, RUN, includes)
-        log = open(RUN / deck.with_suffix(".log").name, "w")
-        runs.append((deck, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=RUN,
-                                                 stdout=log, stderr=subprocess.STDOUT)))
+        log = deck.with_suffix(".log")
+        with open(log, "w") as out:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=RUN, stdout=out,
+                                       stderr=subprocess.STDOUT)
+        runs.append((deck, log, process))
     failed = False
     for deck, log, process in runs:
-        code = process.wait()
-        log.close()
-        text = (RUN / log.name).read_text()
-        if code != 0 or "\nError" in text:
-            print(f"no figure: ngspice failed on {deck.name}, see {Path(log.name).name}",
-                  file=sys.stderr)
+        if process.wait() != 0 or "\nError" in log.read_text():
+            print(f"no figure: ngspice failed on {deck.name}, see {log.name}", file=sys.stderr)
             failed = True
     if failed:
         return 1

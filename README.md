@@ -33,7 +33,7 @@ qvco_core `SIGNOFF PASS`; all five planted faults were caught. The datasheet has
 | cal_done_time, enable to cal_done | at most 500 ns | 365.3 ns | ss_hot | extracted core |
 | main_typical, main_corners, whole chain after calibration | at most 1.5 deg | 0.167, 0.274 deg | tt, ss_hot | extracted core |
 | recal_phase, after a channel move and an en pulse | at most 1.5 deg | 0.506 deg | tt | extracted core |
-| power, calibration running | at most 30 mW | 24.18 mW | tt | extracted core |
+| power, calibration running | at most 30 mW | 24.17 mW | tt | extracted core |
 | residual_phase, after calibration | at most 1.5 deg | 0.406 deg | ss_hot | model, fitted to the extracted core |
 | residual_phase_mismatch | at most 1.5 deg | 1.130 deg | tt, 10 samples | model, fitted to the extracted core |
 | model_agreement, held-out codes | at most 1 deg | 0.054 deg | tt | model against the extracted core |
@@ -41,7 +41,7 @@ qvco_core `SIGNOFF PASS`; all five planted faults were caught. The datasheet has
 | logic flow: route violations, setup and hold slack, derate | 0, 0 ns, 0 ns, 5% | 0, 3.58 ns, 0.125 ns, 5% | slow and fast Liberty | RTL (stock flow) |
 | detector_gain, settled | at least 5 mV/deg | 4.12 mV/deg | ss_cold | extracted core, open |
 | trim_step_mid, codes 31 to 33 | at most 0.4 deg | 0.522 deg | tt | extracted core, open |
-| dac_settling, DAC outputs into the core | at most 1 ns | 14.0 ns | ff_hot | extracted core, open |
+| dac_settling, DAC outputs into the core | at most 1 ns | 13.9 ns | ff_hot | extracted core, open |
 
 The first calibration runs at 5.58 to 5.78 GHz (band 0, -0.3 V), the recalibration at 5.34 to
 5.42 GHz (band 2, +0.2 V), trim, dac_step, calmodel, startup and the core bench in band 2 at

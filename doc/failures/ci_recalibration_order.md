@@ -27,3 +27,7 @@ Result: in the CI run of commit 6cd4356 the recalibration started in the first m
 figures agree with the earlier runs to four digits, but CI still took 69 minutes: the runs need
 more CPU time than the 8 cores give in 60 minutes with the faults after the rows
 (doc/cpu_time.rst, "Measured"). ci_time stays in signoff/pending.
+A first try at the fix gave signoff 16 jobs: with the chain's two processes a run, about 20
+processes shared the 8 cores for 40 minutes, each run took 1.4 to 1.5 times its CPU time, and the
+CI run of commit 652f083 was stopped on course for about 70 minutes. One job a core keeps about
+13 processes on the cores while the chain runs.
