@@ -25,27 +25,73 @@ C {ipin.sym} -850 290 0 0 {name=p18 lab=fine0}
 C {opin.sym} 2700 -30 0 0 {name=p19 lab=trim_i}
 C {opin.sym} 2700 370 0 0 {name=p20 lab=trim_q}
 T {REFERENCE} -500 -960 0 0 0.4 0.4 {}
-T {RTOP and RBOT set the window, 0.086 to 0.348 V at 1.2 V, where the
+T {RTOP and RBOT set the window, 0.111 to 0.323 V at 1.2 V, where the
 PMOS coupling varactors go from inversion towards depletion at every
 corner; a divider of vdd moves it with the tank common mode} -500 -910 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -660 0 0 {name=RTOP w=2u l=50.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {6.6 kohm: vhi = 0.348 V
+C {sg13g2_pr/rppd.sym} 0 -660 0 0 {name=RTOP w=2u l=51.96u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {6.8 kohm: vhi = 0.323 V
 at 1.2 V, 130 uA} 60 -730 0 0 0.2 0.2 {}
 C {lab_wire.sym} -250 -580 0 0 {name=l1 lab=vhi}
 C {sg13g2_pr/cap_cmim.sym} -500 -550 0 0 {name=CHI model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 T {3.7 pF: holds vhi
-within 2 LSB through
-a 16-code step} -480 -500 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 -380 0 0 {name=l2 lab=vhi,tap[63:1]}
-C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RS[63:0] w=8u l=0.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {64 units of 31 ohm: with vhi and vlo held,
-the middle tap sees the most, 0.5 kohm} 60 -420 0 0 0.2 0.2 {}
+through a 16-code
+step} -480 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -510 0 0 {name=RS[63:56] w=8.51u l=0.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -60 -540 0 0 {name=l100 lab=vhi,tap[63:57]}
+C {lab_pin.sym} 60 -480 0 1 {name=l101 lab=tap[63:57],tap[56]}
+N 0 -540 -60 -540 {}
+N 0 -480 60 -480 {}
+C {sg13g2_pr/rppd.sym} 0 -430 0 0 {name=RS[55:48] w=9.7u l=0.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -60 -460 0 0 {name=l102 lab=tap[56],tap[55:49]}
+C {lab_pin.sym} 60 -400 0 1 {name=l103 lab=tap[55:49],tap[48]}
+N 0 -460 -60 -460 {}
+N 0 -400 60 -400 {}
+C {sg13g2_pr/rppd.sym} 0 -350 0 0 {name=RS[47:40] w=10.57u l=0.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -60 -380 0 0 {name=l104 lab=tap[48],tap[47:41]}
+C {lab_pin.sym} 60 -320 0 1 {name=l105 lab=tap[47:41],tap[40]}
+N 0 -380 -60 -380 {}
+N 0 -320 60 -320 {}
+C {sg13g2_pr/rppd.sym} 0 -270 0 0 {name=RS[39:32] w=11.01u l=0.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -60 -300 0 0 {name=l106 lab=tap[40],tap[39:33]}
+C {lab_pin.sym} 60 -240 0 1 {name=l107 lab=tap[39:33],tap[32]}
+N 0 -300 -60 -300 {}
+N 0 -240 60 -240 {}
+C {sg13g2_pr/rppd.sym} 0 -190 0 0 {name=RS[31:24] w=11.01u l=0.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -60 -220 0 0 {name=l108 lab=tap[32],tap[31:25]}
+C {lab_pin.sym} 60 -160 0 1 {name=l109 lab=tap[31:25],tap[24]}
+N 0 -220 -60 -220 {}
+N 0 -160 60 -160 {}
+C {sg13g2_pr/rppd.sym} 0 -110 0 0 {name=RS[23:16] w=10.57u l=0.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -60 -140 0 0 {name=l110 lab=tap[24],tap[23:17]}
+C {lab_pin.sym} 60 -80 0 1 {name=l111 lab=tap[23:17],tap[16]}
+N 0 -140 -60 -140 {}
+N 0 -80 60 -80 {}
+C {sg13g2_pr/rppd.sym} 0 -30 0 0 {name=RS[15:8] w=9.7u l=0.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -60 -60 0 0 {name=l112 lab=tap[16],tap[15:9]}
+C {lab_pin.sym} 60 0 0 1 {name=l113 lab=tap[15:9],tap[8]}
+N 0 -60 -60 -60 {}
+N 0 0 60 0 {}
+C {sg13g2_pr/rppd.sym} 0 50 0 0 {name=RS[7:0] w=8.51u l=0.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -60 20 0 0 {name=l114 lab=tap[8],tap[7:1]}
+C {lab_pin.sym} 60 80 0 1 {name=l115 lab=tap[7:1],vlo}
+N 0 20 -60 20 {}
+N 0 80 60 80 {}
+T {64 units graded by width, eight to a segment, so that the phase step
+is even over the codes; 22.9 to 29.6 ohm, 0.89 to 1.16 LSB
+of the string. With vhi and vlo held the middle tap sees
+the most, 0.4 kohm} 300 -620 0 0 0.2 0.2 {}
+T {w 8.51 um, 29.6 ohm: the varactor curve is
+flattest at the ends of the window} 300 -520 0 0 0.2 0.2 {}
+T {w 9.70 um, 26.0 ohm} 300 -440 0 0 0.2 0.2 {}
+T {w 10.57 um, 23.8 ohm} 300 -360 0 0 0.2 0.2 {}
+T {w 11.01 um, 22.9 ohm: steepest at mid code} 300 -280 0 0 0.2 0.2 {}
+T {as the upper half, mirrored} 300 -130 0 0 0.2 0.2 {}
 C {lab_wire.sym} 300 -230 0 0 {name=l3 lab=tap[63:1],vlo}
-C {lab_wire.sym} -60 30 0 0 {name=l4 lab=vlo}
-C {sg13g2_pr/cap_cmim.sym} -130 60 0 0 {name=CLO model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-T {3.7 pF: as CHI} -110 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RBOT w=2u l=4.85u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {0.65 kohm: vlo = 0.086 V} 60 30 0 0 0.2 0.2 {}
+C {lab_wire.sym} -60 170 0 0 {name=l4 lab=vlo}
+C {sg13g2_pr/cap_cmim.sym} -130 200 0 0 {name=CLO model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+T {3.7 pF: as CHI} -110 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RBOT w=2u l=6.31u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.85 kohm: vlo = 0.111 V} 60 150 0 0 0.2 0.2 {}
 T {I SIDE, TAP(CODE), CODE = 8 SEG + FINE} 900 -520 0 0 0.4 0.4 {}
 T {segment switch 8s + f, gated by seg s, joins tap 8s + f to fine line f} 900 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -200 0 0 {name=MSI[63:0] w=10u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -87,15 +133,11 @@ N 0 -630 0 -580 {}
 N 0 -580 -250 -580 {}
 N -250 -580 -500 -580 {}
 N -500 -520 -500 520 {}
-N 0 -330 0 -380 {}
-N 0 -270 0 -230 {}
-N 0 -230 300 -230 {}
 N 300 -230 1420 -230 {}
-N 0 70 0 30 {}
-N 0 30 -60 30 {}
-N -60 30 -130 30 {}
-N -130 90 -130 520 {}
-N 0 130 0 520 {}
+N 0 170 -60 170 {}
+N -60 170 -130 170 {}
+N -130 230 -130 520 {}
+N 0 230 0 520 {}
 N 1420 -200 1520 -200 {}
 N 1420 -170 1420 -130 {}
 N 1420 -130 1700 -130 {}
