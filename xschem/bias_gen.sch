@@ -709,3 +709,22 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3350 1900 0 0 {name=MOK7 l=0.13u w=2u ng=1 m=1 mo
 T {drives a kit-cell input} 3380 1940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3350 2060 0 0 {name=MOK8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {drives a kit-cell input} 3380 2100 0 0 0.15 0.15 {}
+C {lab_wire.sym} 160 180 0 0 {name=l57 sig_type=std_logic lab=en_n}
+C {lab_wire.sym} 580 180 0 0 {name=l58 sig_type=std_logic lab=hold}
+C {lab_wire.sym} 320 340 3 0 {name=l59 sig_type=std_logic lab=drain}
+C {lab_wire.sym} 1710 180 0 0 {name=l60 sig_type=std_logic lab=idle}
+C {lab_wire.sym} 1880 180 0 0 {name=l61 sig_type=std_logic lab=idle_n}
+C {lab_wire.sym} 2070 148 3 0 {name=l62 sig_type=std_logic lab=kick_mid}
+C {lab_wire.sym} 360 1240 3 0 {name=l63 sig_type=std_logic lab=rtop}
+C {lab_wire.sym} 1120 1120 0 0 {name=l64 sig_type=std_logic lab=stack}
+C {lab_wire.sym} 810 1240 0 0 {name=l65 sig_type=std_logic lab=mid}
+C {lab_wire.sym} 1220 1240 3 0 {name=l66 sig_type=std_logic lab=xsrc}
+C {lab_wire.sym} 20 1965 3 0 {name=l67 sig_type=std_logic lab=vbuf_top}
+C {lab_wire.sym} 680 2060 0 0 {name=l68 sig_type=std_logic lab=det_gate}
+C {lab_wire.sym} 480 2130 3 0 {name=l69 sig_type=std_logic lab=det_ref}
+C {lab_wire.sym} 1500 2000 0 0 {name=l70 sig_type=std_logic lab=sup_ref}
+C {lab_wire.sym} 1860 1980 0 0 {name=l71 sig_type=std_logic lab=sup_hi}
+C {lab_wire.sym} 2270 2140 0 0 {name=l72 sig_type=std_logic lab=isense}
+C {lab_wire.sym} 2670 1955 3 0 {name=l73 sig_type=std_logic lab=ok_mid}
+C {lab_wire.sym} 3060 2140 0 0 {name=l74 sig_type=std_logic lab=ok_raw}
+C {lab_wire.sym} 3310 1980 0 0 {name=l75 sig_type=std_logic lab=ok_n}

@@ -44,6 +44,8 @@ C {lab_pin.sym} 280 -220 0 0 {name=l7 lab=pb_pre}
 T {bleed
 reference} 340 60 0 0 0.2 0.2 {}
 T {10 uA copy} 400 -250 0 0 0.2 0.2 {}
+C {lab_wire.sym} 460 -500 0 0 {name=l26 lab=tail}
+C {lab_wire.sym} 390 -100 0 0 {name=l27 lab=bleed}
 T {CLOCK} 900 -800 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MCK1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=MCK1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -88,6 +90,9 @@ input-pair drains} 2400 -120 0 0 0.2 0.2 {}
 T {reset to vss while
 strobe is low} 1310 60 0 0 0.2 0.2 {}
 T {reset} 2260 60 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1960 -500 0 0 {name=l28 lab=latch_tail}
+C {lab_wire.sym} 1500 -300 0 0 {name=l29 lab=node_p}
+C {lab_wire.sym} 2300 -300 0 0 {name=l30 lab=node_n}
 T {SR LATCH AND OUTPUT} 2450 -800 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2550 -600 0 0 {name=MS1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2550 -400 0 0 {name=MS1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -105,6 +110,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3360 -200 0 0 {name=MQ8 l=0.13u w=1u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 3160 -600 0 0 {name=MQ6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3370 -350 0 0 {name=l23 lab=vss}
 C {lab_wire.sym} 3050 -540 0 0 {name=l99 lab=hold_p}
+C {lab_wire.sym} 2660 -500 0 0 {name=l31 lab=set_n}
+C {lab_wire.sym} 2720 -320 3 0 {name=l32 lab=q_mid}
+C {lab_wire.sym} 3340 -460 0 0 {name=l33 lab=hold_n}
+C {lab_wire.sym} 3560 -500 0 0 {name=l34 lab=reset_n}
+C {lab_wire.sym} 3380 -320 3 0 {name=l35 lab=qb_mid}
 T {NAND pair} 2760 -130 0 0 0.2 0.2 {}
 T {NAND pair} 3240 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -600 0 1 {name=MS2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -116,6 +126,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3950 -600 0 0 {name=MO1P l=0.13u w=1u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 3950 -400 0 0 {name=MO1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3870 -500 0 0 {name=l25 lab=hold_p}
 T {output buffer} 3990 -300 0 0 0.2 0.2 {}
+C {lab_wire.sym} 4110 -500 0 0 {name=l36 lab=dec_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4150 -600 0 0 {name=MO2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4150 -400 0 0 {name=MO2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {drives a
