@@ -473,7 +473,7 @@ T {charges 2 pF in 0.5 ns} 330 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 420 0 0 {name=MDIS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {discharges only while en is low} 330 460 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 320 300 0 0 {name=RHOLD w=0.5e-6 l=258u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {134 kohm, 260 ns with CHOLD} 335 345 0 0 0.15 0.15 {}
+T {132.7 kohm, 259 ns with CHOLD} 335 345 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 600 240 0 0 {name=CHOLD model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 T {about 2 pF} 615 280 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 100 0 0 {name=MEN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -30,7 +30,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 420 -100 0 0 {name=MB2 l=1u w=2u ng=1 m=4 model=s
 C {sg13g2_pr/rppd.sym} 640 -100 0 0 {name=RL2 w=0.5e-6 l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -300 0 0 {name=l4 lab=pre_n}
 C {lab_pin.sym} 640 -300 0 1 {name=l5 lab=pre_p}
-T {carries 10 uA, outputs near 0.34 V,
+T {carries 6.8 uA, outputs near 0.35 V,
 gain 17 to 22} -200 0 0 0 0.2 0.2 {}
 T {matches RL1} 660 0 0 0 0.2 0.2 {}
 T {four 10 uA units (m=4)
@@ -64,7 +64,7 @@ C {lab_pin.sym} 2040 -400 0 1 {name=l11 lab=pre_p}
 C {lab_pin.sym} 1610 -450 0 1 {name=l12 lab=vdd}
 C {lab_pin.sym} 1990 -450 0 0 {name=l13 lab=vdd}
 T {PMOS input for the
-0.45 V common mode} 1340 -470 0 0 0.2 0.2 {}
+0.35 V common mode} 1340 -470 0 0 0.2 0.2 {}
 T {matches MLI1} 2100 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -200 0 1 {name=MLP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -200 0 0 {name=MLP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
