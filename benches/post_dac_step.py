@@ -42,7 +42,9 @@ try:
         for (start, end), (_, code) in zip(STEPS, CODES):
             levels[code] = float(np.mean(v[(t > end - FINAL) & (t <= end)]))
         lsb = (levels[48] - levels[32]) / 16
-        # a missing bit or a factor of 2 is no settling; the string's steps are equal
+        # a missing bit or a factor of 2 is no settling; the graded string's steps
+        # from 40 to 48 are about 2% above the mean step from 32 to 48 (segment widths
+        # 10.57 and 11.01 um), well inside the 10%
         if not 0.9 < abs(levels[48] - levels[40]) / (8 * abs(lsb)) < 1.1:
             raise MeasurementError(f"{name}: the 8-code step is not half the 16-code step within 10%")
         band = abs(lsb) / 4
