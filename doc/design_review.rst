@@ -23,7 +23,9 @@ finding whose test runs in every CI run, "recorded run" one covered by a make ta
      - Detector quads DC-coupled to the LO: the switches never leave weak inversion and no
        decision sees the phase.
      - serious
-     - Fed LO through cap_cmim, channels and filter at 0.3 V (``vdet``), PMOS-input preamp.
+     - Fed LO through cap_cmim, channels and filter at 0.3 V (``vdet``), PMOS-input preamp;
+       later 0.2 V with larger feed capacitors (design note "Detector output not settled 25 ns
+       after a code step", section "Attempts").
      - trim bench row detector_gain (settled output between codes 0 and 63, at least 5 mV/deg)
        at every corner; main_corners.
      - CI

@@ -643,8 +643,8 @@ C {lab_pin.sym} 440 1900 0 0 {name=l41 sig_type=std_logic lab=qgate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 2060 0 1 {name=MDR l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2060 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {replica of the follower} 470 2100 0 1 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 480 2260 0 0 {name=RDET w=0.5e-6 l=115u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {0.3 V at 5 uA} 495 2305 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 480 2260 0 0 {name=RDET w=0.5e-6 l=76.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.2 V at 5 uA} 495 2305 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 2060 0 0 {name=MDF l=0.5u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 2060 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {follower at the replica density} 790 2100 0 0 0.15 0.15 {}

@@ -12,8 +12,8 @@ C {ipin.sym} 0 -220 0 0 {name=p5 lab=lo_q_n}
 C {ipin.sym} 0 -380 0 0 {name=p6 lab=vdet}
 C {opin.sym} 2200 80 0 0 {name=p7 lab=det_p}
 C {opin.sym} 2200 800 0 0 {name=p8 lab=det_n}
-C {sg13g2_pr/cap_cmim.sym} 240 -140 3 0 {name=CFAP model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 240 -220 3 0 {name=CFAN model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 -140 3 0 {name=CFAP model=cap_cmim w=11.3u l=11.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 -220 3 0 {name=CFAN model=cap_cmim w=11.3u l=11.3u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 700 -310 0 0 {name=RFAP w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1180 -310 0 0 {name=RFAN w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 460 -140 0 0 {name=l1 lab=fA_p}
@@ -27,8 +27,8 @@ C {lab_pin.sym} 1180 40 0 1 {name=l4 lab=vss}
 C {lab_pin.sym} 500 0 0 0 {name=l5 lab=lo_i_n}
 C {lab_pin.sym} 1380 0 0 1 {name=l6 lab=lo_i_n}
 C {lab_wire.sym} 940 0 0 0 {name=l7 lab=lo_i_p}
-C {sg13g2_pr/cap_cmim.sym} 240 540 3 0 {name=CFBP model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 240 460 3 0 {name=CFBN model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 540 3 0 {name=CFBP model=cap_cmim w=11.3u l=11.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 460 3 0 {name=CFBN model=cap_cmim w=11.3u l=11.3u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 700 370 0 0 {name=RFBP w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1180 370 0 0 {name=RFBN w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 460 540 0 0 {name=l8 lab=fB_p}
@@ -58,9 +58,9 @@ so the fed-path delay cancels in the sum} 0 -520 0 0 0.4 0.4 {}
 T {quad A} 900 -480 0 0 0.4 0.4 {}
 T {quad B} 900 200 0 0 0.4 0.4 {}
 T {fed LO coupling,
-10x the switch nodes} 150 -110 0 0 0.2 0.2 {}
+about 20x the switch nodes} 150 -110 0 0 0.2 0.2 {}
 T {matches CFAP} 150 570 0 0 0.2 0.2 {}
-T {channel bias at 0.3 V} 530 -330 0 0 0.2 0.2 {}
+T {channel bias at 0.2 V} 530 -330 0 0 0.2 0.2 {}
 T {matches RFAP} 580 350 0 0 0.2 0.2 {}
 T {switches, small to spare the LO} 580 150 0 0 0.2 0.2 {}
 T {switches match MSA1} 580 830 0 0 0.2 0.2 {}
