@@ -36,8 +36,9 @@ The switches of each quad sit at the channel bias `vdet` and see the LO through 
 capacitors. A lower channel bias gives them more overdrive for the same LO swing, so more of the
 phase reaches the filter. A probe with ideal sources for the bias (trim bench, extracted core,
 ss_cold) gave 3.60, 4.12, 5.20 and 5.63 mV/deg at 0.4, 0.3, 0.2 and 0.1 V, and at ss_hot 4.62 at
-0.3 V and 4.94 at 0.2 V. Below 0.2 V the switches' sources come near ground on the LO's negative
-peaks and the preamp's PMOS input pair runs out of headroom, so 0.2 V was tried.
+0.3 V and 4.94 at 0.2 V. 0.2 V was tried as the smaller move from the
+operating point that the preamp and the comparator were sized at; 0.1 V was not tried in the
+circuit.
 
 Each attempt is a `signoff sim` of the trim bench (extracted core, no samples) on commit 7e0f543
 with only the named change; the base is the CI run of commit 6cd4356 (uniform string).
