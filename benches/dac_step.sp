@@ -1,15 +1,18 @@
 dac_step: trim_dac code steps 32 to 48 and 48 to 40 into the oscillating core
 * The core starts at code 32 in band 2 with vtune at 0, as the trim bench (band 3
 * falls under the band at ff, 85 C with wcs capacitors); the code moves to 48 at
-* 60 ns and to 40 at 90 ns. The DAC outputs are recorded.
+* 60 ns and to 40 at 90 ns. The DAC outputs are recorded. vtune_diff, the
+* differential tuning voltage, is 0 at the sign-off corners; a corner whose LO
+* falls under the band there raises it, as a receiver tunes up to its channel.
 
 * SUPPLY AND CONTROLS
+.param vtune_diff=0
 vdd vdd 0 {vdd}
 ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd})
 ren en_drive en 1k
-vtp vtp_drive 0 0.6
+vtp vtp_drive 0 {0.6+vtune_diff/2}
 rtp vtp_drive vtune_p 1k
-vtn vtn_drive 0 0.6
+vtn vtn_drive 0 {0.6-vtune_diff/2}
 rtn vtn_drive vtune_n 1k
 vb1 band1_drive 0 {vdd}
 vb0 band0_drive 0 0

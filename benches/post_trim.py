@@ -1,18 +1,16 @@
-import numpy as np
-
 from post_common import MeasurementError, check_band, check_record, fail, figure, load, window
-from measurement import frequency, imbalance_db, iq_phase_deg, sine_fit, worst
+from measurement import frequency, imbalance_db, iq_phase_deg, mean_over_periods, sine_fit, worst
 
 T_ENABLE = 2.05e-9
 PHASE_WINDOW = 6e-9
-DETECTOR_WINDOW = 2e-9
+DETECTOR_WINDOW = 2e-9  # made a whole number of LO periods, to take out the 2 f_LO ripple
 
 # code, end of its segment (s)
 SEGMENTS = [(32, 45e-9), (48, 80e-9), (31, 97e-9), (33, 114e-9), (16, 131e-9), (0, 148e-9),
             (63, 165e-9)]
 T_MOVE = 45e-9  # 32 to 48
 T_STROBE = T_MOVE + 30e-9
-STROBE_WINDOW = 1e-9  # about five LO periods, to average the detector ripple
+STROBE_WINDOW = 1e-9  # about five LO periods, made whole as DETECTOR_WINDOW
 
 try:
     record = load("trim.txt")
@@ -27,10 +25,9 @@ try:
         a_q = sine_fit(t, lo_q, t_start, t_stop).amplitude
         imbalance.append(imbalance_db(a_i, a_q))
         amplitude.append(min(a_i, a_q))
-        inside = (t >= t_stop - DETECTOR_WINDOW) & (t <= t_stop)
-        detector[code] = float(np.mean(det[inside]))
-    at_strobe = (t >= T_STROBE - STROBE_WINDOW / 2) & (t <= T_STROBE + STROBE_WINDOW / 2)
-    detector_strobe = float(np.mean(det[at_strobe]))
+        detector[code] = mean_over_periods(t, det, t_stop, DETECTOR_WINDOW, freq[code])
+    strobe_span = max(1, round(STROBE_WINDOW * freq[48])) / freq[48]
+    detector_strobe = mean_over_periods(t, det, T_STROBE + strobe_span / 2, STROBE_WINDOW, freq[48])
     check_band("lowest segment", min(freq.values()))
     check_band("highest segment", max(freq.values()))
 except MeasurementError as error:

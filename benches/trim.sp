@@ -1,17 +1,21 @@
 trim: phase, amplitude and detector against the trim code, in the lower half of the band
-* Band 2 with vtune at 0, 5.42 to 5.49 GHz at the four corners. Band 3 tops out near
-* 5.2 GHz at ss_cold, too close to the band edge for a bench that must stay in it.
+* Band 2 with vtune at 0, 5.32 to 5.34 GHz at the four corners (extracted core).
+* Band 3 tops out near 5.2 GHz at ss_cold, too close to the band edge for a bench
+* that must stay in it.
+* vtune_diff, the differential tuning voltage, is 0 at the sign-off corners; a
+* corner whose LO falls under the band there raises it, as a receiver tunes up.
 * en rises at 2 ns. Codes held in turn (ns): 32 from 0, 48 from 45, 31 from 80,
 * 33 from 97, 16 from 114, 0 from 131, 63 from 148 to 165. The move from 32 to 48
 * is the SAR's first 16-code step; the detector is read at its strobe, 30 ns later.
 
 * SUPPLY AND CONTROLS
+.param vtune_diff=0
 vdd vdd 0 {vdd}
 ven en_drive 0 pwl(0 0 2n 0 2.1n {vdd})
 ren en_drive en 1k
-vtp vtp_drive 0 0.6
+vtp vtp_drive 0 {0.6+vtune_diff/2}
 rtp vtp_drive vtune_p 1k
-vtn vtn_drive 0 0.6
+vtn vtn_drive 0 {0.6-vtune_diff/2}
 rtn vtn_drive vtune_n 1k
 vb1 band1_drive 0 {vdd}
 vb0 band0_drive 0 0

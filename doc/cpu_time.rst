@@ -8,6 +8,21 @@ order of the rows, the longest first, and the planted faults run after every row
 Schedule
 --------
 
+Before the CI run of the graded trim string, the detector at 0.2 V and the preamp fault on the
+comparator bench (commits d89c230, 93a172c and the commit that moves the fault): neither circuit
+change adds a device. The string keeps its 64 units, now of four widths, and the detector's feed
+capacitors and RDET change size only, so the rows' workload is that of the CI run of commit
+6cd4356 (section "Measured"): about 436 CPU-minutes without that run's preamp fault, the rows
+ending about 59 minutes in. The planted fault preamp_input_shrunk is now caught by
+comparator_resolves (the comparator bench, about 5 s a corner, four corners; a hand run of the
+patched netlist at tt gave resolves = 0) in place of residual_phase, whose four calmodel runs
+took 12 to 18 CPU-minutes in two waves after the rows, 8 to 10 minutes of the 69. The faults
+should now end within about 2 minutes of the rows, so about 61 minutes in all against the 60 that
+CI must end within. The order is unchanged: one job a core, the chain bench's two decks first, the
+planted faults after every row, qvco_core beside it. The schedule below, written before the run
+of commit f3383f5, still gives the runs and their order, except for the preamp fault's row; the
+measured CPU time of this run is added under "Measured".
+
 Written before the full CI run of the chain as a command bench (``benches/chain.py``) with the
 KLU solver and one job a core. Each of the chain's four runs starts the first-calibration deck
 and the recalibration deck side by side, two ngspice processes, and the recalibration rows read

@@ -106,7 +106,8 @@ finding whose test runs in every CI run, "recorded run" one covered by a make ta
        under 3 degrees; comparator offset found by bisection in calmodel.
      - planted fault ``dac_select_tied`` (a select of trim_dac tied high) fails
        dac_step_largest; planted fault ``preamp_input_shrunk`` (one preamp input device at a
-       tenth of its partner) fails residual_phase through calmodel's comparator bisection.
+       tenth of its partner) fails comparator_resolves on the comparator bench (up to the CI
+       run of commit 6cd4356 it was run against residual_phase through calmodel's bisection).
      - CI
    * - R11
      - LO buffer too weak for a real quad at 5.85 GHz.
@@ -279,9 +280,12 @@ finding whose test runs in every CI run, "recorded run" one covered by a make ta
      - The window's ends follow the varactor threshold only through the supply divider, since
        the threshold moves by 46 mV over the corners; the spread that remains is the height of
        the phase curve (16 against 11 degrees for one input). The window was narrowed until the
-       extracted core spans 9 to 13 degrees in the core bench at every corner.
-     - core_trim_span at the four corners; ``make trim-sweep`` for the steps over the reachable
-       codes.
+       extracted core spans 9 to 13 degrees in the core bench at every corner. The string's units
+       are graded by width in four segments, 8.51 to 11.01 um and mirrored about mid code, from
+       the phase slope of the uniform sweep of commit f72d880, with the window at 0.111 to
+       0.323 V (design note "Phase step near mid code above 0.4 degree").
+     - core_trim_span and trim_step_mid at the four corners; ``make trim-sweep`` for the steps
+       over the reachable codes (``doc/recorded_runs.md``).
      - CI, recorded run
    * - T7
      - The schematic's wire estimate loads no node that sets the trim.
@@ -294,11 +298,15 @@ finding whose test runs in every CI run, "recorded run" one covered by a make ta
      - The schematics are devices joined by labels.
      - moderate
      - Every leaf cell redrawn in xschem with wires, supplies at top and bottom, and a symbol of
-       its own; first cuts, with the names of most inner nets of bias_gen and the comparator
-       still to restore (``signoff/pending``, schematics_drawn).
-     - ``tests/test_netlists.py`` against device lists written from the schematics before the
-       redraw; LVS of qvco_core on the redrawn netlist (``signoff run --only lvs``).
-     - pytest in CI; not yet a full CI run
+       its own; the inner nets of bias_gen and the comparator carry names again. Some long nets
+       and device bodies still join by labels, two labels sit beside wires they do not name, and
+       the kit's rppd and cap_cmim symbols print their formulas across the sheet
+       (``signoff/pending``, schematics_drawn and the rows after it).
+     - ``tests/test_netlists.py`` against committed device lists, written from the schematics
+       before the redraw and rewritten only with a change of the circuit (the graded string of
+       trim_dac, the detector's sizes); LVS of qvco_core on the redrawn netlist (``signoff run
+       --only lvs``).
+     - pytest in CI
    * - T9
      - The crossings were not rerun on the final circuit.
      - moderate

@@ -7,6 +7,7 @@ from .waveform import (
     frequency,
     imbalance_db,
     iq_phase_deg,
+    mean_over_periods,
     read_wrdata,
     sine_fit,
     time_to_fraction,

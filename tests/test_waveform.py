@@ -11,6 +11,7 @@ from measurement import (
     frequency,
     imbalance_db,
     iq_phase_deg,
+    mean_over_periods,
     read_wrdata,
     sine_fit,
     time_to_fraction,
@@ -256,3 +257,23 @@ def test_worst_of_nothing_raises():
         worst([])
     with pytest.raises(MeasurementError):
         worst([0.3, float("nan")])
+
+
+# MEANS
+
+def test_mean_over_periods_takes_out_the_ripple():
+    # a level with a ripple at twice the LO frequency, sampled unevenly as ngspice does
+    t = np.sort(np.concatenate((np.arange(0, 10e-9, 5e-12), np.arange(4e-9, 4.2e-9, 0.5e-12))))
+    v = 0.02 + 0.005 * np.cos(2 * np.pi * 2 * FREQ * t + 0.3)
+    mean = mean_over_periods(t, v, 8e-9, 1e-9, FREQ)
+    assert mean == pytest.approx(0.02, abs=1e-6)
+    fixed = np.mean(v[(t >= 7e-9) & (t <= 8e-9)])
+    assert abs(fixed - 0.02) > 10 * abs(mean - 0.02)
+
+
+def test_mean_over_periods_outside_the_record_raises():
+    t = np.arange(0, 2e-9, 5e-12)
+    with pytest.raises(MeasurementError):
+        mean_over_periods(t, np.ones_like(t), 1.5e-9, 2e-9, FREQ)
+    with pytest.raises(MeasurementError):
+        mean_over_periods(t, np.ones_like(t), 1e-9, 0.5e-9, 0.0)

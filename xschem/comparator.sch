@@ -33,8 +33,8 @@ C {lab_pin.sym} 640 -300 0 1 {name=l5 lab=pre_p}
 T {carries 6.8 uA, outputs near 0.35 V,
 gain 17 to 22} -200 0 0 0 0.2 0.2 {}
 T {matches RL1} 660 0 0 0 0.2 0.2 {}
-T {four 10 uA units (m=4)
-bleed 40 uA, so the
+T {four units of 10.9 uA at tt
+(m=4) bleed 44 uA, so the
 load can be larger} 60 60 0 0 0.2 0.2 {}
 T {matches MB1} 440 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MBD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 320 -280 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 280 -220 0 0 {name=l7 lab=pb_pre}
 T {bleed
 reference} 340 60 0 0 0.2 0.2 {}
-T {10 uA copy} 400 -250 0 0 0.2 0.2 {}
+T {11.3 uA copy at tt} 400 -250 0 0 0.2 0.2 {}
 C {lab_wire.sym} 460 -500 0 0 {name=l26 lab=tail}
 C {lab_wire.sym} 390 -100 0 0 {name=l27 lab=bleed}
 T {CLOCK} 900 -800 0 0 0.5 0.5 {}

@@ -2,9 +2,10 @@
 
 Runs too long for CI, or made once to settle a question about the drawn core, each made with
 `signoff sim` on the commit that its section names, through the make target named there where
-there is one. The trim sweep, the crossings and the chain through a supply ramp simulated the
-schematic netlists, with the core's estimated wire loads from spice/qvco_core_wires.spice. The
-last two sections say which netlist of the core they hold. Failures are recorded as they came.
+there is one. Each section says which netlist of the core its runs hold: the schematic with the
+estimated wire loads of spice/qvco_core_wires.spice up to the PMOS coupling varactors, the
+extracted core since (the trim sweep of commits f72d880 and 7b27863 and the crossings of commit
+b95c1b7). Failures are recorded as they came.
 
 ## Trim sweep
 
@@ -50,6 +51,24 @@ Steps are between neighbouring codes over all 64; the largest lies between codes
 every corner, so the largest step over the codes the calibration can reach is the same figure. It
 misses the 0.4 degree step limit at tt, ss_cold and ff_hot, as trim_step_mid does in CI; the
 string's units are still equal.
+
+The sweep on commit 7b27863 (the string graded by width, window 0.111 to 0.323 V, the detector at
+0.2 V; extracted core, band 2 at vtune 0, 5.32 to 5.34 GHz), `make trim-sweep` at the four
+corners side by side. The reachable codes are mid code plus or minus the largest error before
+trim and the skew, about 20 codes: the steps from 12 to 52.
+
+| Corner | Code 0 / 63 (deg) | Largest step, codes 12 to 52 | Largest step, all 64 | Smallest step | Monotonic | Worst imbalance |
+|---|---|---|---|---|---|---|
+| tt | 78.15 / 101.59 | 0.399 (48 to 49) | 0.404 (56 to 57) | 0.324 | yes | 0.090 dB |
+| ss_cold | 78.75 / 100.59 | 0.384 (21 to 22) | 0.384 (21 to 22) | 0.307 | yes | 0.167 dB |
+| ss_hot | 81.05 / 98.24 | 0.295 (48 to 49) | 0.318 (56 to 57) | 0.239 | yes | 0.250 dB |
+| ff_hot | 80.43 / 99.56 | 0.335 (15 to 16) | 0.347 (56 to 57) | 0.266 | yes | 0.073 dB |
+
+Every step over the reachable codes is within 0.4 degree, tt by 0.001; over all 64 codes tt
+exceeds it by 0.004 between codes 56 and 57, which no calibration here reaches. The worst
+imbalance is at code 63 at every corner. The steps between codes 31 and 33 are 0.384, 0.361,
+0.267 and 0.294 degree, within 0.010 of the trim bench's step_mid on the same circuit (design
+note "Phase step near mid code above 0.4 degree").
 
 ## Crossings
 
