@@ -310,9 +310,14 @@ finding whose test runs in every CI run, "recorded run" one covered by a make ta
    * - T9
      - The crossings were not rerun on the final circuit.
      - moderate
-     - Not done in this build; listed in ``signoff/pending`` (crossings_final).
-     - none yet
-     - none
+     - ``make crossings`` on commit b95c1b7, the extracted core in every bench that holds it.
+       Two misses, both mended in commit 0194cf2: at ff_hot_wcs the trim and dac_step benches
+       ran under the band at vtune 0 (now 0.2 V there, through the decks' vtune_diff), and at
+       ff_hot_low the detector at the strobe read 0.260 code, a ripple left by the post's fixed
+       window (now a mean over whole LO periods, 0.098). dac_settling misses there as at the
+       sign-off corners.
+     - the crossings table of ``doc/recorded_runs.md``
+     - recorded run
    * - T10
      - The time-step study leaves out the corner with the smallest margin.
      - minor

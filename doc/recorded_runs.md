@@ -75,7 +75,49 @@ note "Phase step near mid code above 0.4 degree").
 `make crossings`: the shortest bench of each block at the crossings that the four sign-off
 corners miss (`crossings/crossings.toml`): ff_hot_low (ff, 1.14 V, 85 C, bcs passives),
 ss_cold_bcs and ss_hot_bcs (ss, 1.14 V, -20 and 85 C, bcs passives) and ff_hot_wcs (ff, 1.26 V,
-85 C, wcs passives). The trim bench ran in band 2 (the circuit and benches of commit d7684fe), the
+85 C, wcs passives).
+
+On the final circuit: `make crossings` on commit b95c1b7 (PMOS coupling varactors, graded
+string, detector at 0.2 V; the extracted core in every bench that holds it), then the two mends
+of commit 0194cf2 below. The trim columns are the trim bench's post of commit 0194cf2 run again
+on the records of commit b95c1b7; at ff_hot_wcs dac_step and trim were run again with commit
+0194cf2's decks (`signoff sim crossings/crossings.toml BENCH --corner ff_hot_wcs`, the command of
+the make target).
+
+| Bench, figure | ff_hot_low | ss_cold_bcs | ss_hot_bcs | ff_hot_wcs |
+|---|---|---|---|---|
+| bias, start-up (ns) | 10.1 | 8.1 | 12.7 | 9.5 |
+| bias, bias_ok at the end | high | high | high | high |
+| bias, supply detector threshold (V) | 0.957 | 1.060 | 1.100 | 0.925 |
+| bias, supply current (uA) | 451 | 629 | 532 | 395 |
+| comparator_check, resolves / delay (ns) | 1 / 0.38 | 1 / 0.67 | 1 / 0.64 | 1 / 0.32 |
+| dac_step, settling (ns) | **9.99** | **9.60** | **9.34** | **6.17** (no figure at vtune 0: 5.141 GHz) |
+| startup, t90 (ns) | 22.9 | 21.3 | 30.5 | 25.3 |
+| tune, range (GHz) | 4.864 to 6.051 | 5.043 to 6.084 | 5.025 to 6.118 | 4.670 to 5.911 |
+| tune, LO amplitude at the top (V) | 0.81 | 0.86 | 0.75 | 0.88 |
+| trim, codes 0 / 63 (deg) | 81.2 / 98.5 | 79.5 / 99.9 | 81.8 / 97.7 | 78.6 / 100.9 (no figure at vtune 0: 5.1499 GHz) |
+| trim, imbalance (dB) | 0.09 | 0.20 | 0.26 | 0.06 |
+| trim, LO amplitude (V) | 0.82 | 0.86 | 0.73 | 0.90 |
+| trim, detector at the strobe (codes) | 0.098 (**0.260** with the post of b95c1b7) | 0.015 | 0.029 | 0.104 |
+| trim, detector gain (mV/deg) | 5.81 | 5.41 | 5.11 | 6.38 |
+| trim, step near mid (deg) | 0.303 | 0.332 | 0.247 | 0.360 |
+| trim, frequency (GHz) | 5.38 | 5.52 to 5.53 | 5.53 | 5.23 to 5.24 |
+
+Every row holds at the four crossings except dac_settling, which misses there as at the sign-off
+corners (`signoff/pending`). Misses and mends:
+
+- ff_hot_wcs: with wcs capacitors the trim and dac_step benches' operating point, band 2 at
+  vtune 0, lies under the band (5.1499 and 5.141 GHz), and they printed no figure. The block
+  works there: the tune bench covers 4.67 to 5.91 GHz, and a receiver tunes up to its channel.
+  Both decks now take the differential tuning voltage as a parameter, vtune_diff, 0 at the
+  sign-off corners and 0.2 V at ff_hot_wcs, where they run at 5.23 GHz.
+- ff_hot_low: the detector at the strobe read 0.260 code from its settled level, against the
+  quarter code of detector_settling. The record had settled; the post's fixed 1 ns window took in
+  part of the detector's ripple at twice the LO frequency. The post now averages over whole LO
+  periods (design note "Detector reading at the strobe took in part of the LO ripple"): 0.098.
+
+Earlier run, on the schematic core with its wire estimate: the trim bench ran in band 2 (the
+circuit and benches of commit d7684fe), the
 others as at commit 2237edf, which differs only in that bench. The stream at ff_hot_wcs stopped
 after dac_step on the first pass; its startup, tune and trim runs were made by hand with the same
 command.
@@ -232,8 +274,13 @@ gate). About 8 CPU-minutes a run.
 
 ## Supply current by block
 
-`make supply` on commit aaa4972, at tt only, extracted core, LO at 5.33 GHz: bias_gen 0.506 mA,
-qvco_core 7.677 mA, lo_buffer I 4.992 mA and Q 4.999 mA, comparator (idle) 0.114 mA, trim_dac
-0.130 mA, select drivers 0.00001 mA; 18.42 mA and 22.10 mW in all, without the logic. The other
-corners were not run. The datasheet's section "Supply current" sets these against the power
-budget.
+The supply bench (`signoff sim signoff/nuthatch_lo.toml supply --corner tt`, the command of
+`make supply`) on commit b95c1b7 (graded string, detector at 0.2 V with its larger feed
+capacitors), at tt only, extracted core, LO at 5.33 GHz: bias_gen 0.506 mA, qvco_core 7.675 mA,
+lo_buffer I 5.020 mA and Q 5.027 mA, comparator (idle) 0.115 mA, trim_dac 0.130 mA, select
+drivers 0.00001 mA; 18.47 mA and 22.17 mW in all, without the logic. The other corners were not
+run. The datasheet's section "Supply current" sets these against the power budget.
+
+On commit aaa4972 (uniform string, detector at 0.3 V) the same bench gave 18.42 mA: the buffers
+drew 4.992 and 4.999 mA, 0.056 mA less in all; their outputs carry the detector's feed
+capacitors, which have twice the area since.
