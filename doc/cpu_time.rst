@@ -186,6 +186,53 @@ no rejected points, so trap gains nothing there (tune at tt, 45 ns: 13,805 point
 Measured
 --------
 
+The CI run of commit a0bc6d2 (the schedule above: the graded string, the detector at 0.2 V, the
+preamp fault on the comparator bench) ended green in 51.6 minutes (03:06:45 to 03:58:22),
+``.ci/run`` on a clean clone with an empty HOME; beside it ran only a few seconds of Python
+reading earlier records, no simulation. The rows of nuthatch_lo took 50.7 minutes (3044 s) and its faults 39 s, all four in one wave;
+qvco_core passed beside it (its rows 317 s). The schedule had expected about 61 minutes. Moving
+the preamp fault to the comparator bench removed the 8 to 10 minutes of calmodel runs after the
+rows, as planned, and the rows themselves ended 8 minutes sooner than in the run of commit
+6cd4356, with fewer CPU-minutes per run. CPU-minutes of each bench, from /proc sampled every 10 s by a script outside the project
+(processes shorter than 10 s are missed, so the small benches read low):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+   * - chain, both decks
+     - 4 corners, two processes each
+     - 148
+   * - trim
+     - 4 corners and 10 samples at tt
+     - 84
+   * - calmodel
+     - 4 corners and 10 samples at tt
+     - 65
+   * - startup
+     - 4 corners
+     - 34
+   * - tune
+     - 4 corners
+     - 27
+   * - dac_step
+     - 4 corners
+     - 14
+   * - qvco_core core bench
+     - 4 corners
+     - 10
+   * - dac, bias, comparator_check, the five faults, sar_flow, DRC, LVS and extraction
+     -
+     - about 3
+
+384 CPU-minutes in all, 48 minutes of 8 fully used cores, against 454 in the run of commit
+6cd4356 with the same rows; the difference lies in every long bench (chain 148 against 166,
+trim 84 against 99, calmodel 65 against 72) and was not traced further. ci_time stays in
+``signoff/pending``: 51.6 minutes is within the 60 that CI must end within but over the 45 aimed
+at and the specification's 30. On 2 cores the 384 CPU-minutes take about 3.2 hours.
+
 The CI run of commit 6cd4356 (the schedule above, the startup deck on Sparse 1.3) ended green in
 69.0 minutes (17:29:12 to 18:38:11), ``.ci/run`` on a clean clone with an empty HOME; beside it
 ran only light work of other processes (xschem netlisting and PNG rendering of schematics, no

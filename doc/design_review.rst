@@ -269,9 +269,9 @@ finding whose test runs in every CI run, "recorded run" one covered by a make ta
        with the gear method"). The chain is a command bench that starts both decks side by side
        in each run, so that the recalibration, whose rows queue after the specification's
        table, starts in the first minute (design note "The recalibration bench starts late in
-       CI"); the solver is KLU and ``make check`` gives signoff one job a core. CI still takes
-       about 63 minutes: the runs come to about 412 CPU-minutes and the preamp fault's calmodel
-       runs take two waves after the rows (``doc/cpu_time.rst``).
+       CI"); the solver is KLU and ``make check`` gives signoff one job a core, and the preamp
+       fault runs on the comparator bench. The CI run of commit a0bc6d2 took 51.6 minutes and
+       384 CPU-minutes (``doc/cpu_time.rst``), within 60 but over the 45 aimed at.
      - ``doc/cpu_time.rst``, the CI log, ci_time in ``signoff/pending``.
      - CI
    * - T6
@@ -331,9 +331,11 @@ finding whose test runs in every CI run, "recorded run" one covered by a make ta
    * - T11
      - The settling arithmetic of the calibration table does not close.
      - minor
-     - The measured time constants replace the planned ones in the datasheet's calibration
-       timing. The DAC into the core now settles with a tail near 7 ns at ss_hot (design note
-       "Coupling varactors with diffusion on the centre node").
+     - The time constants that calmodel fits in the CI run of commit a0bc6d2 (DAC 0.45 to
+       0.65 ns, phase 1.75 to 2.19 ns, detector 2.20 to 2.84 ns) replace the planned ones in
+       the datasheet's calibration timing, and its residual budget takes the measured settling
+       at the strobe (0.108 code, 0.04 degree). The DAC's tail into the core, 6.6 to 10.5 ns to
+       a quarter LSB, stays in ``signoff/pending`` (dac_settling).
      - detector_settling at the four corners.
      - CI
    * - T12

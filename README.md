@@ -13,42 +13,45 @@ it, with the main curves.
 
 ## Results
 
-Figures are from the CI run of commit 6cd4356 (`.ci/run` on a clean clone with an empty HOME,
-`signoff run` on both configurations, 69 minutes, over the 60 that CI must end within;
-`doc/cpu_time.rst`). Every bench that holds
+Figures are from the CI run of commit a0bc6d2 (`.ci/run` on a clean clone with an empty HOME,
+`signoff run` on both configurations, 51.6 minutes on 8 cores, within the 60 that CI must end
+within and over the 45 aimed at; `doc/cpu_time.rst`). Every bench that holds
 qvco_core simulates its extracted layout (Magic, wiring capacitance), with the other blocks as
 schematics. The worst of the four corners is given; "tt, 10 samples" is the fixed-seed mismatch
-run. nuthatch_lo ends `SIGNOFF OPEN`, every failing item standing in `signoff/pending`, and
-qvco_core `SIGNOFF PASS`; all five planted faults were caught. The datasheet has every row.
+run. nuthatch_lo ends `SIGNOFF OPEN`, its one failing row, dac_settling, standing in
+`signoff/pending`, and qvco_core `SIGNOFF PASS`; all five planted faults were caught. The
+datasheet has every row.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
 | tuning_low, tuning_high, contiguous range | 5.15 to 5.85 GHz | 4.851 to 5.983 GHz | ff_hot, ss_cold | extracted core |
-| trim_phase_low, trim_phase_high, codes 0 and 63 | 84 and 96 deg | 79.94 and 98.97 deg | ss_hot | extracted core |
-| core_trim_span, drawn core alone | at least 6 deg | 9.48 deg (12.85 at tt) | ss_hot | extracted core |
+| trim_phase_low, trim_phase_high, codes 0 and 63 | 84 and 96 deg | 81.17 and 97.85 deg | ss_hot | extracted core |
+| core_trim_span, drawn core alone | at least 6 deg | 9.48 deg (12.86 at tt) | ss_hot | extracted core |
 | core_mid_error, code 32 without skew | at most 0.5 deg | 0.205 deg | ss_hot | extracted core |
-| startup_time, enable to 90% of the LO | at most 50 ns | 36.9 ns | ss_hot | extracted core |
-| amp_imbalance, over the trim codes | at most 0.5 dB | 0.259 dB | ss_hot | extracted core |
-| amp_imbalance_mismatch | at most 0.5 dB | 0.131 dB | tt, 10 samples | extracted core |
-| cal_done_time, enable to cal_done | at most 500 ns | 365.3 ns | ss_hot | extracted core |
-| main_typical, main_corners, whole chain after calibration | at most 1.5 deg | 0.167, 0.274 deg | tt, ss_hot | extracted core |
-| recal_phase, after a channel move and an en pulse | at most 1.5 deg | 0.506 deg | tt | extracted core |
-| power, calibration running | at most 30 mW | 24.17 mW | tt | extracted core |
-| residual_phase, after calibration | at most 1.5 deg | 0.406 deg | ss_hot | model, fitted to the extracted core |
-| residual_phase_mismatch | at most 1.5 deg | 1.130 deg | tt, 10 samples | model, fitted to the extracted core |
-| model_agreement, held-out codes | at most 1 deg | 0.054 deg | tt | model against the extracted core |
+| startup_time, enable to 90% of the LO | at most 50 ns | 40.6 ns | ss_hot | extracted core |
+| amp_imbalance, over the trim codes | at most 0.5 dB | 0.216 dB | ss_hot | extracted core |
+| amp_imbalance_mismatch | at most 0.5 dB | 0.126 dB | tt, 10 samples | extracted core |
+| cal_done_time, enable to cal_done | at most 500 ns | 365.2 ns | ss_hot | extracted core |
+| main_typical, main_corners, whole chain after calibration | at most 1.5 deg | 0.120, 0.305 deg | tt, ss_cold | extracted core |
+| recal_phase, after a channel move and an en pulse | at most 1.5 deg | 0.209 deg | tt | extracted core |
+| power, calibration running | at most 30 mW | 24.20 mW | tt | extracted core |
+| residual_phase, after calibration | at most 1.5 deg | 0.396 deg | ss_hot | model, fitted to the extracted core |
+| residual_phase_mismatch | at most 1.5 deg | 0.309 deg | tt, 10 samples | model, fitted to the extracted core |
+| model_agreement, held-out codes | at most 1 deg | 0.043 deg | tt | model against the extracted core |
 | logic bench: failures, cases, unknowns after reset | 0, at least 64, 0 | 0, 173, 0 | none | RTL (Icarus) |
 | logic flow: route violations, setup and hold slack, derate | 0, 0 ns, 0 ns, 5% | 0, 3.58 ns, 0.125 ns, 5% | slow and fast Liberty | RTL (stock flow) |
-| detector_gain, settled | at least 5 mV/deg | 4.12 mV/deg | ss_cold | extracted core, open |
-| trim_step_mid, codes 31 to 33 | at most 0.4 deg | 0.522 deg | tt | extracted core, open |
-| dac_settling, DAC outputs into the core | at most 1 ns | 13.9 ns | ff_hot | extracted core, open |
+| detector_gain, settled | at least 5 mV/deg | 5.06 mV/deg | ss_hot | extracted core |
+| detector_settling, at the strobe | at most 0.25 code | 0.108 code | ss_hot | extracted core |
+| trim_step_mid, codes 31 to 33 | at most 0.4 deg | 0.389 deg | tt | extracted core |
+| dac_settling, DAC outputs into the core | at most 1 ns | 10.45 ns | ff_hot | extracted core, open |
 
-The first calibration runs at 5.58 to 5.78 GHz (band 0, -0.3 V), the recalibration at 5.34 to
-5.42 GHz (band 2, +0.2 V), trim, dac_step, calmodel, startup and the core bench in band 2 at
+The first calibration runs at 5.60 to 5.79 GHz (band 0, -0.3 V), the recalibration at 5.36 to
+5.43 GHz (band 2, +0.2 V), trim, dac_step, calmodel, startup and the core bench in band 2 at
 5.30 to 5.36 GHz; each bench prints the frequency it measured and no figure outside the band.
-The residual over the mismatch run (1.13 degree, sample 1) misses the 0.7 degree stretch row,
-which gates nothing, as does the 6 GHz stretch row of the tuning range, missed at ss_cold
-(5.98 GHz). Recorded runs outside CI are in `doc/recorded_runs.md`.
+The residual meets the 0.7 degree stretch rows at the corners and over the mismatch run; the 6 GHz
+stretch row of the tuning range is missed at ss_cold (5.98 GHz) and gates nothing. Recorded runs
+outside CI (the trim sweep over all 64 codes, the crossings, the supply current by block) are in
+`doc/recorded_runs.md`.
 
 ## Use
 

@@ -62,33 +62,35 @@ its trial code on a falling clock edge, strobes the comparator on the rising edg
 registers the decision on the next falling edge. `cal_done` follows about 345 to 365 ns after en.
 
 Each decision waits 30 ns from the code step to the strobe. The time constants that the calmodel
-bench fits to the transistor record (CI run of commit 6cd4356, extracted core) set how much of a
+bench fits to the transistor record (CI run of commit a0bc6d2, extracted core) set how much of a
 step is left then:
 
 | Corner | DAC lag tau_dac | Phase lag tau_phase | Detector lag tau_det | Detector gain |
 |---|---|---|---|---|
-| tt | 0.56 ns | 1.74 ns | 2.78 ns | 5.84 mV/deg |
-| ss_cold | 0.67 ns | 1.99 ns | 3.15 ns | 4.29 mV/deg |
-| ss_hot | 0.68 ns | 2.30 ns | 2.98 ns | 4.77 mV/deg |
-| ff_hot | 0.47 ns | 1.84 ns | 2.31 ns | 6.69 mV/deg |
+| tt | 0.54 ns | 1.88 ns | 2.42 ns | 6.53 mV/deg |
+| ss_cold | 0.64 ns | 2.15 ns | 2.79 ns | 5.43 mV/deg |
+| ss_hot | 0.65 ns | 2.19 ns | 2.84 ns | 4.83 mV/deg |
+| ff_hot | 0.45 ns | 1.75 ns | 2.20 ns | 6.70 mV/deg |
 
-The fitted DAC lag is the main pole only. The DAC outputs also have a slow tail into the
-oscillating core: dac_settling, the time to a quarter LSB, is 11.7 to 14.0 ns, against the 1 ns
-that the plan assumed, and stays in `signoff/pending`. What matters for the decision is the
-detector at the strobe, 30 ns after the SAR's first 16-code move: it lies within 0.115 code of its
-settled value at every corner (detector_settling), about 0.06 degree at the steepest step. That
-is the settling line of the residual budget below.
+The detector gain here is the model's fit over nine codes of the calmodel run; the trim bench's
+settled gain between codes 0 and 63 (detector_gain) is 5.06 to 6.68 mV/deg in the same run. The
+fitted DAC lag is the main pole only. The DAC outputs also have a slow tail into the oscillating
+core: dac_settling, the time to a quarter LSB, is 6.6 to 10.5 ns, against the 1 ns that the plan
+assumed, and stays in `signoff/pending`. What matters for the decision is the detector at the
+strobe, 30 ns after the SAR's first 16-code move: it lies within 0.109 code of its settled value
+at every corner (detector_settling, ss_hot), about 0.04 degree at the steepest step. That is the
+settling line of the residual budget below.
 
 | Contribution to the residual phase | Plan | Measured (same CI run) |
 |---|---|---|
-| Final code within one local step | 0.40 deg | half of the largest step near mid code, 0.26 deg (trim_step_mid 0.52 deg at tt) |
-| Comparator input offset, 1.5 mV at 3 sigma, over the detector gain | 0.30 deg | 0.36 deg at the lowest gain, 4.1 mV/deg at ss_cold |
+| Final code within one local step | 0.40 deg | half of the largest step near mid code, 0.19 deg (trim_step_mid 0.389 deg at tt) |
+| Comparator input offset, 1.5 mV at 3 sigma, over the detector gain | 0.30 deg | 0.31 deg at the lowest fitted gain, 4.83 mV/deg at ss_hot; the ten samples' trip points lie within ±1.94 mV, 0.30 deg at their fitted gain of 6.5 mV/deg |
 | Detector offset from quad mismatch and self-mixing, 3 sigma | 0.40 deg | not measured apart; inside the mismatch samples below |
-| Settling and noise at the decision | 0.10 deg | 0.06 deg (detector_settling 0.115 code) |
+| Settling and noise at the decision | 0.10 deg | 0.04 deg (detector_settling 0.108 code) |
 | Skew between the detector taps and the mixer gates | 0.10 deg | not measured apart |
 
-The whole of it is measured as the residual phase: 0.41 degree at the worst corner and 1.13
-degree over the ten mismatch samples (calmodel), 0.27 degree after the chain's first calibration.
+The whole of it is measured as the residual phase: 0.40 degree at the worst corner and 0.31
+degree over the ten mismatch samples (calmodel), 0.31 degree after the chain's first calibration.
 
 ## Calibration model
 
@@ -148,7 +150,7 @@ strobe, not by a clock-gating check.
 
 ## Results
 
-Every row of the specification, and the project's own rows, from the CI run of commit 6cd4356
+Every row of the specification, and the project's own rows, from the CI run of commit a0bc6d2
 (`.ci/run` on a clean clone, `signoff run` on both configurations). "Worst" is the worst value
 over the corners (and the ten mismatch samples where the row has them), and "Corner" is where it
 lies. The source says what was simulated: the extracted layout of the drawn core with the other
@@ -161,17 +163,17 @@ own. The table was printed by `python3 doc/plot_datasheet.py --rows` from that r
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Whole IP with the SAR co-simulated: I/Q phase error after calibration | at most 1.5 deg | 0.16707 deg | tt | extracted layout, other blocks schematic | met on the schematic |
-| Whole IP with the SAR co-simulated: I/Q phase error after calibration, every corner | at most 1.5 deg | 0.27418 deg | ss_hot | extracted layout, other blocks schematic | met on the schematic |
-| Whole IP: I/Q phase error before calibration (reported) | reported | 5.0623 deg | tt | extracted layout, other blocks schematic | measured on the schematic (stretch) |
-| Enable to the calibration-done flag | at most 500 ns | 365.25 ns | ss_hot | extracted layout, other blocks schematic | met on the schematic |
-| Supply power with calibration running | at most 30 mW | 24.175 mW | tt | extracted layout, other blocks schematic | met on the schematic |
-| Residual I/Q phase error after calibration (model) | at most 1.5 deg | 0.40598 deg | ss_hot | model, fitted to the extracted core | met on the schematic |
-| Residual I/Q phase error after calibration over a fixed-seed mismatch run (model) | at most 1.5 deg | 1.1296 deg | tt sample 1 | model, fitted to the extracted core | met on the schematic |
-| Residual I/Q phase error after calibration, stretch goal (model) | at most 0.7 deg | 0.40598 deg | ss_hot | model, fitted to the extracted core | met on the schematic (stretch) |
-| Residual I/Q phase error over the mismatch run, stretch goal (model) | at most 0.7 deg | 1.1296 deg | tt sample 1 | model, fitted to the extracted core | missed on the schematic (stretch) |
-| I/Q phase error before calibration (model, reported) | reported | 5.0466 deg | tt | model, fitted to the extracted core | measured on the schematic (stretch) |
-| Model phase-versus-code curve against the transistors, largest difference | at most 1 deg | 0.053655 deg | tt | model, fitted to the extracted core | met on the schematic |
+| Whole IP with the SAR co-simulated: I/Q phase error after calibration | at most 1.5 deg | 0.12001 deg | tt | extracted layout, other blocks schematic | met on the schematic |
+| Whole IP with the SAR co-simulated: I/Q phase error after calibration, every corner | at most 1.5 deg | 0.30506 deg | ss_cold | extracted layout, other blocks schematic | met on the schematic |
+| Whole IP: I/Q phase error before calibration (reported) | reported | 5.157 deg | tt | extracted layout, other blocks schematic | measured on the schematic (stretch) |
+| Enable to the calibration-done flag | at most 500 ns | 365.24 ns | ss_hot | extracted layout, other blocks schematic | met on the schematic |
+| Supply power with calibration running | at most 30 mW | 24.195 mW | tt | extracted layout, other blocks schematic | met on the schematic |
+| Residual I/Q phase error after calibration (model) | at most 1.5 deg | 0.39631 deg | ss_hot | model, fitted to the extracted core | met on the schematic |
+| Residual I/Q phase error after calibration over a fixed-seed mismatch run (model) | at most 1.5 deg | 0.30903 deg | tt sample 5 | model, fitted to the extracted core | met on the schematic |
+| Residual I/Q phase error after calibration, stretch goal (model) | at most 0.7 deg | 0.39631 deg | ss_hot | model, fitted to the extracted core | met on the schematic (stretch) |
+| Residual I/Q phase error over the mismatch run, stretch goal (model) | at most 0.7 deg | 0.30903 deg | tt sample 5 | model, fitted to the extracted core | met on the schematic (stretch) |
+| I/Q phase error before calibration (model, reported) | reported | 5.1807 deg | tt | model, fitted to the extracted core | measured on the schematic (stretch) |
+| Model phase-versus-code curve against the transistors, largest difference | at most 1 deg | 0.043135 deg | tt | model, fitted to the extracted core | met on the schematic |
 | Stock OpenROAD flow: DRC and antenna violations after routing | at most 0 | 0 | slow and fast Liberty | RTL (stock flow) | met |
 | Worst setup slack over the slow and fast corners | at least 0 ns | 3.5839 ns | slow and fast Liberty | RTL (stock flow) | met |
 | Worst hold slack over the slow and fast corners | at least 0 ns | 0.1251 ns | slow and fast Liberty | RTL (stock flow) | met |
@@ -179,57 +181,58 @@ own. The table was printed by `python3 doc/plot_datasheet.py --rows` from that r
 | Self-checking SAR testbench around the behavioural model: failed checks | at most 0 | 0 | none (logic) | RTL (Icarus) | met |
 | Self-checking SAR testbench: cases checked | at least 64 | 173 | none (logic) | RTL (Icarus) | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 | none (logic) | RTL (Icarus) | met |
-| I/Q amplitude imbalance at the mixer gates, worst over the trim codes | at most 0.5 dB | 0.25864 dB | ss_hot | extracted layout, other blocks schematic | met on the schematic |
-| I/Q amplitude imbalance over a fixed-seed mismatch run | at most 0.5 dB | 0.1312 dB | tt sample 3 | extracted layout, other blocks schematic | met on the schematic |
-| Enable to 90% of the final LO amplitude, worst of I and Q | at most 50 ns | 36.913 ns | ss_hot | extracted layout, other blocks schematic | met on the schematic |
-| Self-biased reference reaches 90% of its final current, from enable and from a slow supply ramp | at most 50 ns | 13.357 ns | ss_hot | schematic | met on the schematic |
-| Lower I/Q phase difference reached by the trim code (the smaller of codes 0 and 63) | at most 84 deg | 79.94 deg | ss_hot | extracted layout, other blocks schematic | met on the schematic |
-| Upper I/Q phase difference reached by the trim code (the larger of codes 0 and 63) | at least 96 deg | 98.967 deg | ss_hot | extracted layout, other blocks schematic | met on the schematic |
-| I/Q phase error at the mid code, before trim (reported) | reported | 0.0056429 deg | tt | extracted layout, other blocks schematic | measured on the schematic (stretch) |
+| I/Q amplitude imbalance at the mixer gates, worst over the trim codes | at most 0.5 dB | 0.21576 dB | ss_hot | extracted layout, other blocks schematic | met on the schematic |
+| I/Q amplitude imbalance over a fixed-seed mismatch run | at most 0.5 dB | 0.12557 dB | tt sample 5 | extracted layout, other blocks schematic | met on the schematic |
+| Enable to 90% of the final LO amplitude, worst of I and Q | at most 50 ns | 40.586 ns | ss_hot | extracted layout, other blocks schematic | met on the schematic |
+| Self-biased reference reaches 90% of its final current, from enable and from a slow supply ramp | at most 50 ns | 13.352 ns | ss_hot | schematic | met on the schematic |
+| Lower I/Q phase difference reached by the trim code (the smaller of codes 0 and 63) | at most 84 deg | 81.169 deg | ss_hot | extracted layout, other blocks schematic | met on the schematic |
+| Upper I/Q phase difference reached by the trim code (the larger of codes 0 and 63) | at least 96 deg | 97.849 deg | ss_hot | extracted layout, other blocks schematic | met on the schematic |
+| I/Q phase error at the mid code, before trim (reported) | reported | 0.006196 deg | tt | extracted layout, other blocks schematic | measured on the schematic (stretch) |
 | Lower end of the contiguous range covered by the four bands over the control range | at most 5.15 GHz | 4.8509 GHz | ff_hot | extracted layout, other blocks schematic | met on the schematic |
-| Upper end of the contiguous range covered by the four bands over the control range | at least 5.85 GHz | 5.9825 GHz | ss_cold | extracted layout, other blocks schematic | met on the schematic |
+| Upper end of the contiguous range covered by the four bands over the control range | at least 5.85 GHz | 5.9834 GHz | ss_cold | extracted layout, other blocks schematic | met on the schematic |
 | Lower end of the tuning range, stretch goal | at most 5 GHz | 4.8509 GHz | ff_hot | extracted layout, other blocks schematic | met on the schematic (stretch) |
-| Upper end of the tuning range, stretch goal | at least 6 GHz | 5.9825 GHz | ss_cold | extracted layout, other blocks schematic | missed on the schematic (stretch) |
-| I/Q phase error after a recalibration by a 20 ns en low pulse, the channel moved from the upper to the lower half of the band | at most 1.5 deg | 0.50628 deg | tt | extracted layout, other blocks schematic | met on the schematic |
-| Smallest LO amplitude at the mixer gates from the fall of the en pulse to 20 ns after its rise | at least 0.5 V | 0.77963 V | ss_hot | extracted layout, other blocks schematic | met on the schematic |
-| Detector at the strobe, 30 ns after a 16-code move, against its settled value, in codes | at most 0.25 codes | 0.11501 codes | ss_hot | extracted layout, other blocks schematic | met on the schematic |
-| Settled detector output per degree between codes 0 and 63, the gain the residual budget assumes | at least 5 mV/deg | 4.115 mV/deg | ss_cold | extracted layout, other blocks schematic | missed on the schematic |
-| Largest phase step between codes 31, 32 and 33 | at most 0.4 deg | 0.52197 deg | tt | extracted layout, other blocks schematic | missed on the schematic |
+| Upper end of the tuning range, stretch goal | at least 6 GHz | 5.9834 GHz | ss_cold | extracted layout, other blocks schematic | missed on the schematic (stretch) |
+| I/Q phase error after a recalibration by a 20 ns en low pulse, the channel moved from the upper to the lower half of the band | at most 1.5 deg | 0.20948 deg | tt | extracted layout, other blocks schematic | met on the schematic |
+| Smallest LO amplitude at the mixer gates from the fall of the en pulse to 20 ns after its rise | at least 0.5 V | 0.76018 V | ss_hot | extracted layout, other blocks schematic | met on the schematic |
+| Detector at the strobe, 30 ns after a 16-code move, against its settled value, in codes | at most 0.25 codes | 0.10834 codes | ss_hot | extracted layout, other blocks schematic | met on the schematic |
+| Settled detector output per degree between codes 0 and 63, the gain the residual budget assumes | at least 5 mV/deg | 5.0551 mV/deg | ss_hot | extracted layout, other blocks schematic | met on the schematic |
+| Largest phase step between codes 31, 32 and 33 | at most 0.4 deg | 0.38872 deg | tt | extracted layout, other blocks schematic | met on the schematic |
 | 1 when the phase rises with the code over codes 0, 16, 31, 32, 33, 48 and 63 | at least 1 | 1 | tt | extracted layout, other blocks schematic | met on the schematic |
-| Largest step of trim_i or trim_q between neighbouring codes | at most 1.25 LSB | 1.0009 LSB | ff_hot | schematic | met on the schematic |
-| Least overdrive of a selection switch at the top of the window, the lower end having more | at least 0.2 V | 0.30077 V | ss_cold | schematic | met on the schematic |
-| Smallest step of trim_i or trim_q between neighbouring codes | at least 0.75 LSB | 0.99498 LSB | ff_hot | schematic | met on the schematic |
-| Code step 32 to 48 or 48 to 40 to a quarter LSB at the DAC outputs, into the oscillating core | at most 1 ns | 13.93 ns | ff_hot | extracted layout, other blocks schematic | missed on the schematic |
+| Largest step of trim_i or trim_q between neighbouring codes | at most 1.25 LSB | 1.1609 LSB | ff_hot | schematic | met on the schematic |
+| Least overdrive of a selection switch at the top of the window, the lower end having more | at least 0.2 V | 0.3257 V | ss_cold | schematic | met on the schematic |
+| Smallest step of trim_i or trim_q between neighbouring codes | at least 0.75 LSB | 0.89685 LSB | ff_hot | schematic | met on the schematic |
+| Code step 32 to 48 or 48 to 40 to a quarter LSB at the DAC outputs, into the oscillating core | at most 1 ns | 10.45 ns | ff_hot | extracted layout, other blocks schematic | missed on the schematic |
 | 1 when each of five strobes resolves a 1 mV input of alternating sign | at least 1 | 1 | tt | schematic | met on the schematic |
 | Largest time from the strobe's rise to the decision at mid supply | at most 10 ns | 0.6708 ns | ss_cold | schematic | met on the schematic |
-| Smaller of the two excursions of the I/Q phase from 90 degrees with the trim inputs at the end-code voltages of trim_dac through its output resistance; extracted core with its coils, bias_gen and the buffers as its load | at least 6 deg | 9.4838 deg | ss_hot | extracted layout | met |
-| I/Q error of the extracted core at code 32, no skew on any node | at most 0.5 deg | 0.20534 deg | ss_hot | extracted layout | met |
+| Smaller of the two excursions of the I/Q phase from 90 degrees with the trim inputs at the end-code voltages of trim_dac through its output resistance; extracted core with its coils, bias_gen and the buffers as its load | at least 6 deg | 9.484 deg | ss_hot | extracted layout | met |
+| I/Q error of the extracted core at code 32, no skew on any node | at most 0.5 deg | 0.20536 deg | ss_hot | extracted layout | met |
 
-Rows missed and still open, with their reasons, are in `signoff/pending`: detector_gain
-(4.12 mV/deg at ss_cold), trim_step_mid (0.52 degree at tt) and dac_settling (11.7 to 14.0 ns).
-The 0.7 degree stretch row of the residual is met at the four corners (0.41 degree at ss_hot) and
-missed over the mismatch run (1.13 degree, sample 1 at tt), and the 6 GHz stretch row of the
-tuning range is missed at ss_cold (5.98 GHz); stretch rows gate nothing.
+Rows missed and still open, with their reasons, are in `signoff/pending`: dac_settling (6.6 to
+10.5 ns, 10.45 at ff_hot). The 0.7 degree stretch rows of the residual are met at the four
+corners (0.40 degree at ss_hot) and over the mismatch run (0.31 degree, sample 5 at tt), and the
+6 GHz stretch row of the tuning range is missed at ss_cold (5.98 GHz); stretch rows gate nothing.
+The run took 51.6 minutes on 8 cores (`doc/cpu_time.rst`).
 
 ## Supply current
 
 Current of each block at tt (1.2 V, 27 C), averaged from 70 to 110 ns of a transient after
 enable, with the LO running at code 32 in band 2 (5.33 GHz) and the comparator idle, as after
-`cal_done` (`make supply`, commit aaa4972; each block fed by its own source). The plan's budget
-is that of the architecture's power budget.
+`cal_done` (the supply bench, the command of `make supply`, on commit b95c1b7, whose circuit is
+that of the CI run; each block fed by its own source). The plan's budget is that of the
+architecture's power budget.
 
 | Block | Current | Power at 1.2 V | Budget |
 |---|---|---|---|
-| qvco_core | 7.68 mA | 9.21 mW | 6.0 mA, 7.2 mW |
-| lo_buffer, I and Q | 4.99 + 5.00 mA | 11.98 mW | 11.0 mA, 13.2 mW |
+| qvco_core | 7.67 mA | 9.21 mW | 6.0 mA, 7.2 mW |
+| lo_buffer, I and Q | 5.02 + 5.03 mA | 12.06 mW | 11.0 mA, 13.2 mW |
 | bias_gen | 0.51 mA | 0.61 mW | |
-| comparator, idle | 0.11 mA | 0.14 mW | |
+| comparator, idle | 0.12 mA | 0.14 mW | |
 | trim_dac | 0.13 mA | 0.16 mW | |
 | bias_gen, comparator and trim_dac together | 0.75 mA | 0.90 mW | 1.05 mA, 1.3 mW |
 | sar_cal (RTL, the flow's estimate) | | 0.19 mW | 0.2 mW |
-| Total | 18.42 mA | 22.3 mW | 18.1 mA, 21.9 mW |
+| Total | 18.47 mA | 22.4 mW | 18.1 mA, 21.9 mW |
 
-The core draws 1.7 mA more than its budget and the buffers 1.0 mA less; the total is 0.3 mA
+The core draws 1.7 mA more than its budget and the buffers 1.0 mA less; the total is 0.4 mA
 over. The chain's power row, 24.2 mW at tt, is the average from enable to `cal_done`, with the
 start-up and the comparator's decisions in it.
 
@@ -239,24 +242,24 @@ A receiver that mixes down with this LO rejects its image by
 IRR = 10 log10((1 + 2g cos(phi) + g^2) / (1 - 2g cos(phi) + g^2)), with phi the I/Q phase error
 and g the amplitude ratio of the two LO pairs. The table takes at each corner the largest phase
 error after calibration (the chain's first calibration, the recalibration and the model's
-residual) and the amplitude imbalance of the trim bench, from the CI run of commit 6cd4356, and
+residual) and the amplitude imbalance of the trim bench, from the CI run of commit a0bc6d2, and
 was printed by `python3 doc/plot_datasheet.py --image-rejection` from that run's values. The
 mixers' own mismatch is not included.
 
 | Corner | Phase error (deg) | Amplitude imbalance (dB) | Image rejection (dB) |
 |---|---|---|---|
-| tt | 0.506 (recal_phase) | 0.109 | 42.3 |
-| ss_cold | 0.257 (main_corners) | 0.174 | 39.8 |
-| ss_hot | 0.406 (residual_phase) | 0.259 | 36.3 |
-| ff_hot | 0.375 (residual_phase) | 0.090 | 44.2 |
-| tt, ten mismatch samples | 1.130 (residual_phase_mismatch) | 0.131 | 38.1 |
-
+| tt | 0.209 (recal_phase) | 0.090 | 45.2 |
+| ss_cold | 0.305 (main_corners) | 0.145 | 41.2 |
+| ss_hot | 0.396 (residual_phase) | 0.216 | 37.8 |
+| ff_hot | 0.395 (residual_phase) | 0.072 | 45.4 |
+| tt, ten mismatch samples | 0.309 (residual_phase_mismatch) | 0.126 | 42.3 |
 
 ## Curves
 
 The curves are drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the records of
-the CI run of commit c804bd9 (tuning, start-up, calibration, model) and of `make trim-sweep` on
-commit f72d880 (phase against code); the script simulates nothing.
+the CI run of commit a0bc6d2 (tuning, start-up, calibration, model) and of `make trim-sweep` on
+commit 7b27863, whose circuit is that of the CI run (phase against code); the script simulates
+nothing.
 
 ![Tuning at the control ends](plots/tuning.png)
 
@@ -266,8 +269,9 @@ drawn as a straight line between its two points.
 ![Phase against the trim code](plots/trim_sweep.png)
 
 `make trim-sweep`, all 64 codes in band 2 (5.32 to 5.34 GHz) at the four corners, on commit
-f72d880 with the extracted core (`doc/recorded_runs.md`): monotonic everywhere, largest step
-0.53 degree at tt, over the 0.4 degree step limit, which stays open as trim_step_mid.
+7b27863 with the extracted core and the graded string (`doc/recorded_runs.md`): monotonic
+everywhere; the largest step over the codes the calibration reaches (12 to 52) is 0.399 degree
+at tt, within the 0.4 degree step limit, and 0.404 over all 64 codes (tt, codes 56 to 57).
 
 ![Start-up envelope](plots/startup.png)
 
