@@ -325,8 +325,13 @@ finding whose test runs in every CI run, "recorded run" one covered by a make ta
        a 2.5 ps reference at tt (``doc/cpu_time.rst``, "Time step"). For the change to the
        trapezoidal method in the co-simulated decks, gear 2.5 ps references were run at tt,
        ss_hot and ff_hot (chain) and tt (chain_recal); trap at 5 ps lies within 0.006 degree of
-       them (``doc/cpu_time.rst``, "Integration method of the co-simulated decks").
-     - the study's table
+       them (``doc/cpu_time.rst``, "Integration method of the co-simulated decks"). The trim
+       bench keeps gear at 5 ps; hand runs of its CI deck at 2.5 ps and with trap found a beat
+       of the detector ripple with the step and trim_step_mid's margin at tt within the spread
+       of the methods (0.389 to 0.400 degree), listed in ``signoff/pending``
+       (trim_step_mid_margin; design note "Trim bench at a 5 ps gear step: a beat in the
+       detector and the LO read 0.6% low").
+     - the study's table; the trim bench's runs in that note
      - recorded run
    * - T11
      - The settling arithmetic of the calibration table does not close.

@@ -42,7 +42,7 @@ datasheet has every row.
 | logic flow: route violations, setup and hold slack, derate | 0, 0 ns, 0 ns, 5% | 0, 3.58 ns, 0.125 ns, 5% | slow and fast Liberty | RTL (stock flow) |
 | detector_gain, settled | at least 5 mV/deg | 5.06 mV/deg | ss_hot | extracted core |
 | detector_settling, at the strobe | at most 0.25 code | 0.108 code | ss_hot | extracted core |
-| trim_step_mid, codes 31 to 33 | at most 0.4 deg | 0.389 deg | tt | extracted core |
+| trim_step_mid, codes 31 to 33 | at most 0.4 deg | 0.389 deg (0.395 and 0.400 in hand runs at 2.5 ps and with trap) | tt | extracted core |
 | dac_settling, DAC outputs into the core | at most 1 ns | 10.45 ns | ff_hot | extracted core, open |
 
 The first calibration runs at 5.60 to 5.79 GHz (band 0, -0.3 V), the recalibration at 5.36 to
@@ -50,8 +50,10 @@ The first calibration runs at 5.60 to 5.79 GHz (band 0, -0.3 V), the recalibrati
 5.30 to 5.36 GHz; each bench prints the frequency it measured and no figure outside the band.
 The residual meets the 0.7 degree stretch rows at the corners and over the mismatch run; the 6 GHz
 stretch row of the tuning range is missed at ss_cold (5.98 GHz) and gates nothing. Recorded runs
-outside CI (the trim sweep over all 64 codes, the crossings, the supply current by block) are in
-`doc/recorded_runs.md`.
+outside CI (the trim sweep over all 64 codes, the crossings, the trim bench at the bottom of the
+band, the supply current by block) are in `doc/recorded_runs.md`; the trim bench's integration
+step is in the design note "Trim bench at a 5 ps gear step: a beat in the detector and the LO
+read 0.6% low".
 
 ## Use
 

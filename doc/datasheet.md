@@ -208,7 +208,10 @@ own. The table was printed by `python3 doc/plot_datasheet.py --rows` from that r
 | I/Q error of the extracted core at code 32, no skew on any node | at most 0.5 deg | 0.20536 deg | ss_hot | extracted layout | met |
 
 Rows missed and still open, with their reasons, are in `signoff/pending`: dac_settling (6.6 to
-10.5 ns, 10.45 at ff_hot). The 0.7 degree stretch rows of the residual are met at the four
+10.5 ns, 10.45 at ff_hot). trim_step_mid is met, 0.389 degree at tt, but hand runs of the same
+deck at a 2.5 ps step and with the trapezoidal method give 0.395 and 0.400 degree, so its margin
+lies within the spread of the integration (`signoff/pending`, trim_step_mid_margin; design note
+"Trim bench at a 5 ps gear step: a beat in the detector and the LO read 0.6% low"). The 0.7 degree stretch rows of the residual are met at the four
 corners (0.40 degree at ss_hot) and over the mismatch run (0.31 degree, sample 5 at tt), and the
 6 GHz stretch row of the tuning range is missed at ss_cold (5.98 GHz); stretch rows gate nothing.
 The run took 51.6 minutes on 8 cores (`doc/cpu_time.rst`).

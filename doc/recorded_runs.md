@@ -153,6 +153,30 @@ Misses (those still open are listed in `signoff/pending`):
   (runs before the CI run of the final commit).
 - The step near mid and the detector gain miss as at the sign-off corners.
 
+## Trim bench at the bottom of the band
+
+The trim bench, whose rows CI judges in band 2 at vtune 0 (5.32 to 5.34 GHz), run at the four
+corners near the bottom of the band: `signoff sim signoff/nuthatch_lo.toml trim --corner C
+--samples 0 --at vtune_diff=-0.35` on commit 0194cf2 (-0.3 V at ff_hot, where -0.35 V put the LO
+at 5.138 GHz, under the band, and the bench printed no figure). The 5 ps gear step of the bench
+beats with the detector's ripple there, so the same decks were also run with the step at 2.5 ps
+(the composed deck with only the step changed, ngspice by hand in a copy of its folder, the
+bench's post on the record); the design note "Trim bench at a 5 ps gear step: a beat in the
+detector and the LO read 0.6% low" gives both.
+
+| Corner | Frequency at 2.5 ps (GHz) | Codes 0 / 63 (deg) | Imbalance (dB) | LO amplitude (V) | Detector gain (mV/deg) | Detector at the strobe (codes), 2.5 ps / 5 ps | Step near mid (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | 5.186 to 5.192 | 79.90 / 99.59 | 0.09 | 0.94 | 6.45 | 0.026 / **0.407** | 0.337 |
+| ss_cold | 5.201 to 5.208 | 79.45 / 99.78 | 0.15 | 0.85 | 5.23 | 0.022 / 0.179 | 0.344 |
+| ss_hot | 5.194 to 5.200 | 82.15 / 96.94 | 0.23 | 0.71 | 5.11 | 0.057 / **0.365** | 0.243 |
+| ff_hot | 5.194 to 5.198 | 81.95 / 97.74 | 0.08 | 0.95 | 6.70 | 0.058 / **0.552** | 0.260 |
+
+At 2.5 ps every row of the trim bench holds 36 to 58 MHz above the bottom of the band, and the
+phase rises with the code at every corner. The range is narrowest at ss_hot, 82.15 to 96.94
+degrees, 0.94 degree inside the 96 of trim_phase_high. At 5 ps the detector at the strobe misses
+the quarter code at tt, ss_hot and ff_hot through the beat alone; the other figures agree with
+2.5 ps within 0.05 degree, 0.007 dB and 0.4% of gain.
+
 ## Chain through a supply ramp
 
 `make chain-ramp` on commit 6e3ba5e (the supply detector mended): the whole chain with en tied
