@@ -186,6 +186,15 @@ no rejected points, so trap gains nothing there (tune at tt, 45 ns: 13,805 point
 Measured
 --------
 
+The CI run of commit dc2898f (documents and the pending list changed since a0bc6d2, nothing
+that runs) ended green in 48.1 minutes (04:41:39 to 05:29:42), ``.ci/run`` on a clean clone with
+an empty HOME and no other work on the machine. The rows of nuthatch_lo took 47.3 minutes
+(2840 s) and its faults 32 s; qvco_core passed beside it (its rows 289 s). Every figure of the
+specification's table equals that of the run of commit a0bc6d2. Sampled as below: 354
+CPU-minutes (chain 133, trim 82, calmodel 59, startup 34, tune 23, dac_step 13, qvco_core's core
+bench 9, the rest about 3), 30 fewer than the run before on the same work; the spread between
+runs of one workload is therefore about 8%.
+
 The CI run of commit a0bc6d2 (the schedule above: the graded string, the detector at 0.2 V, the
 preamp fault on the comparator bench) ended green in 51.6 minutes (03:06:45 to 03:58:22),
 ``.ci/run`` on a clean clone with an empty HOME; beside it ran only a few seconds of Python

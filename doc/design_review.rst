@@ -270,8 +270,9 @@ finding whose test runs in every CI run, "recorded run" one covered by a make ta
        in each run, so that the recalibration, whose rows queue after the specification's
        table, starts in the first minute (design note "The recalibration bench starts late in
        CI"); the solver is KLU and ``make check`` gives signoff one job a core, and the preamp
-       fault runs on the comparator bench. The CI run of commit a0bc6d2 took 51.6 minutes and
-       384 CPU-minutes (``doc/cpu_time.rst``), within 60 but over the 45 aimed at.
+       fault runs on the comparator bench. The CI runs of commits a0bc6d2 and dc2898f took 51.6
+       and 48.1 minutes, 384 and 354 CPU-minutes (``doc/cpu_time.rst``), within 60 but over
+       the 45 aimed at.
      - ``doc/cpu_time.rst``, the CI log, ci_time in ``signoff/pending``.
      - CI
    * - T6

@@ -15,7 +15,8 @@ it, with the main curves.
 
 Figures are from the CI run of commit a0bc6d2 (`.ci/run` on a clean clone with an empty HOME,
 `signoff run` on both configurations, 51.6 minutes on 8 cores, within the 60 that CI must end
-within and over the 45 aimed at; `doc/cpu_time.rst`). Every bench that holds
+within and over the 45 aimed at; `doc/cpu_time.rst`). The CI run of commit dc2898f, which
+differs from it in documents and the pending list only, printed the same table in 48.1 minutes. Every bench that holds
 qvco_core simulates its extracted layout (Magic, wiring capacitance), with the other blocks as
 schematics. The worst of the four corners is given; "tt, 10 samples" is the fixed-seed mismatch
 run. nuthatch_lo ends `SIGNOFF OPEN`, its one failing row, dac_settling, standing in

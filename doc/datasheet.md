@@ -159,7 +159,8 @@ blocks), the schematic alone where the bench holds no part of the core, the cali
 fitted to the extracted core at that corner and sample, or the RTL. The signoff command's status
 reads "on the schematic" wherever a bench also holds schematic blocks. The status column is the signoff command's
 own. The table was printed by `python3 doc/plot_datasheet.py --rows` from that run's
-`spec/table.md` files and pasted here.
+`spec/table.md` files and pasted here. The CI run of commit dc2898f, which differs from a0bc6d2 in
+documents and the pending list only, printed the same table.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
