@@ -1,5 +1,6 @@
 from post_common import MeasurementError, check_band, check_record, fail, figure, load, window
-from measurement import frequency, imbalance_db, iq_phase_deg, mean_over_periods, sine_fit, worst
+from measurement import (frequency, imbalance_db, iq_phase_deg, mean_over_periods, sine_fit,
+                         whole_periods, worst)
 
 T_ENABLE = 2.05e-9
 PHASE_WINDOW = 6e-9
@@ -26,8 +27,8 @@ try:
         imbalance.append(imbalance_db(a_i, a_q))
         amplitude.append(min(a_i, a_q))
         detector[code] = mean_over_periods(t, det, t_stop, DETECTOR_WINDOW, freq[code])
-    strobe_span = max(1, round(STROBE_WINDOW * freq[48])) / freq[48]
-    detector_strobe = mean_over_periods(t, det, T_STROBE + strobe_span / 2, STROBE_WINDOW, freq[48])
+    strobe_end = T_STROBE + whole_periods(STROBE_WINDOW, freq[48]) / 2  # centred on the strobe
+    detector_strobe = mean_over_periods(t, det, strobe_end, STROBE_WINDOW, freq[48])
     check_band("lowest segment", min(freq.values()))
     check_band("highest segment", max(freq.values()))
 except MeasurementError as error:

@@ -12,5 +12,6 @@ from .waveform import (
     sine_fit,
     time_to_fraction,
     worst,
+    whole_periods,
     worst_by,
 )

@@ -104,22 +104,26 @@ def _crossing_frequency(t, v, level):
 
 # MEANS
 
-def mean_over_periods(t, v, t_stop, length, freq):
-    """Time-weighted mean of v over the whole number of periods of freq nearest to length,
-    ending at t_stop. A window that holds a whole number of LO periods takes out a ripple at
-    the LO frequency and its harmonics, which a fixed window leaves in part."""
-    t, v = _record(t, v)
+def whole_periods(length, freq):
+    """The whole number of periods of freq nearest to length (at least one), in seconds."""
     if not freq > 0 or not length > 0:
-        raise MeasurementError("mean over periods needs a positive frequency and length")
-    span = max(1, round(length * freq)) / freq
+        raise MeasurementError("a whole number of periods needs a positive frequency and length")
+    return max(1, round(length * freq)) / freq
+
+
+def mean_over_periods(t, v, t_stop, length, freq):
+    """Time-weighted mean of v over whole_periods(length, freq), ending at t_stop. A window that
+    holds a whole number of LO periods takes out a ripple at the LO frequency and its
+    harmonics, which a fixed window leaves in part."""
+    t, v = _record(t, v)
+    span = whole_periods(length, freq)
     t_start = t_stop - span
     _inside(t, t_start, "start of the mean's window")
     if not t[0] < t_stop <= t[-1]:
         raise MeasurementError(f"end of the mean's window = {t_stop:.6g} s lies outside the record")
     inner = (t > t_start) & (t < t_stop)
     tw = np.concatenate(([t_start], t[inner], [t_stop]))
-    vw = np.interp(tw, t, v)
-    return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / span)
+    return float(np.trapezoid(np.interp(tw, t, v), tw) / span)
 
 
 # SINE FITS
