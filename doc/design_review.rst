@@ -238,7 +238,10 @@ finding whose test runs in every CI run, "recorded run" one covered by a make ta
      - serious
      - qvco_core has its layout key with parasitics "c" in ``signoff/nuthatch_lo.toml``;
        ``spice/qvco_core_wires.spice`` keeps only the wires to the blocks beside the core.
-     - the netlist column of values.csv, "layout" for every row whose bench holds the core.
+     - each run's cells.spice holds "qvco_core, extracted by Magic" (read in the CI run of
+       commit dc2898f for chain, calmodel, trim, dac_step, startup and tune at tt). The netlist
+       column of values.csv reads "schematic" for these rows, because the same benches hold
+       the other blocks as schematics; no block but the core is drawn.
      - CI
    * - T3
      - Gates on the centre node of NMOS varactors put the window a threshold above the tank's

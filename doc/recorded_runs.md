@@ -94,7 +94,6 @@ the make target).
 | dac_step, settling (ns) | **9.99** | **9.60** | **9.34** | **6.17** (no figure at vtune 0: 5.141 GHz) |
 | startup, t90 (ns) | 22.9 | 21.3 | 30.5 | 25.3 |
 | tune, range (GHz) | 4.864 to 6.051 | 5.043 to 6.084 | 5.025 to 6.118 | 4.670 to 5.911 |
-| tune, LO amplitude at the top (V) | 0.81 | 0.86 | 0.75 | 0.88 |
 | trim, codes 0 / 63 (deg) | 81.2 / 98.5 | 79.5 / 99.9 | 81.8 / 97.7 | 78.6 / 100.9 (no figure at vtune 0: 5.1499 GHz) |
 | trim, imbalance (dB) | 0.09 | 0.20 | 0.26 | 0.06 |
 | trim, LO amplitude (V) | 0.82 | 0.86 | 0.73 | 0.90 |

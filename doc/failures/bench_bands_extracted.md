@@ -22,3 +22,13 @@ the four bands together still cover 4.82 to 5.98 GHz at every corner.
 Fix: the chain calibrates in band 0 at -0.3 V and chain_recal moves to band 2 at +0.2 V (the
 recorded chain_long and chain_ramp follow), and the startup bench runs in band 2 at 0 V, near
 5.33 GHz, low in the band.
+
+## At ff_hot_wcs
+
+`make crossings` on commit b95c1b7 ran the trim and dac_step benches at ff_hot_wcs (ff, 1.26 V,
+85 C, wcs passives) at 5.1499 and 5.141 GHz, band 2 at vtune 0, under the band, and they printed
+no figure. Cause: the wcs capacitors lower the tank's frequency further than the sign-off
+corners do, and the two decks had their tuning voltage fixed. Fix (commit 0194cf2): both decks
+take the differential tuning voltage as the parameter vtune_diff, 0 at the sign-off corners, and
+the crossing ff_hot_wcs sets it to 0.2 V in `crossings/crossings.toml`; the benches then ran at
+5.23 GHz and printed every figure (section "Crossings" of the recorded runs).
