@@ -8,6 +8,14 @@ order of the rows, the longest first, and the planted faults run after every row
 Schedule
 --------
 
+Before the CI runs of the commits that restate the datasheet's skew, power and noise text and
+record the first of those runs: both change documents only since commit 07961ba. Its circuit,
+decks and order are those of commit a0bc6d2, and its posts differ only by a refactor of the
+detector mean that gives the same figures. The workload is therefore that of the runs of commits
+a0bc6d2 and dc2898f (354 to 384 CPU-minutes, section "Measured"), in the same order. The run of
+commit 07961ba took 44.9 minutes (05:35:49 to 06:20:45, its CPU time not sampled), so each run is
+expected to take 45 to 52 minutes.
+
 Before the CI run of the graded trim string, the detector at 0.2 V and the preamp fault on the
 comparator bench (commits d89c230, 93a172c and the commit that moves the fault): neither circuit
 change adds a device. The string keeps its 64 units, now of four widths, and the detector's feed

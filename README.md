@@ -23,6 +23,12 @@ run. nuthatch_lo ends `SIGNOFF OPEN`, its one failing row, dac_settling, standin
 `signoff/pending`, and qvco_core `SIGNOFF PASS`; all five planted faults were caught. The
 datasheet has every row.
 
+The chain, recalibration and calmodel benches add 24 fF from i_p to ground, so that the loop has
+several degrees to correct (5.16 degrees before calibration at tt). Every row after calibration
+below (main_typical, main_corners, recal_phase and the two residual rows) starts from that skew.
+The IP's own I/Q error before trim is the trim bench's mid-code row, code 32 with no skew added,
+0.006 degree at tt; the core alone at code 32 reads at most 0.205 degree (core_mid_error).
+
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
 | tuning_low, tuning_high, contiguous range | 5.15 to 5.85 GHz | 4.851 to 5.983 GHz | ff_hot, ss_cold | extracted core |
@@ -35,7 +41,7 @@ datasheet has every row.
 | cal_done_time, enable to cal_done | at most 500 ns | 365.2 ns | ss_hot | extracted core |
 | main_typical, main_corners, whole chain after calibration | at most 1.5 deg | 0.120, 0.305 deg | tt, ss_cold | extracted core |
 | recal_phase, after a channel move and an en pulse | at most 1.5 deg | 0.209 deg | tt | extracted core |
-| power, calibration running | at most 30 mW | 24.20 mW | tt | extracted core |
+| power, calibration running, the bench's two mixer quads included | at most 30 mW | 24.20 mW | tt | extracted core |
 | residual_phase, after calibration | at most 1.5 deg | 0.396 deg | ss_hot | model, fitted to the extracted core |
 | residual_phase_mismatch | at most 1.5 deg | 0.309 deg | tt, 10 samples | model, fitted to the extracted core |
 | model_agreement, held-out codes | at most 1 deg | 0.043 deg | tt | model against the extracted core |
@@ -49,7 +55,10 @@ datasheet has every row.
 The first calibration runs at 5.60 to 5.79 GHz (band 0, -0.3 V), the recalibration at 5.36 to
 5.43 GHz (band 2, +0.2 V), trim, dac_step, calmodel, startup and the core bench in band 2 at
 5.30 to 5.36 GHz; each bench prints the frequency it measured and no figure outside the band.
-The residual meets the 0.7 degree stretch rows at the corners and over the mismatch run; the 6 GHz
+The residual meets the 0.7 degree stretch rows at the four corners and on the ten samples of the
+CI run's mismatch run. Other samples can miss the 0.7 degree stretch row, because the search ends
+up to one whole local step (0.389 degree at tt) below the detector's zero before the comparator's
+and the detector's offsets are added; the 1.5 degree row is met on every one of the ten. The 6 GHz
 stretch row of the tuning range is missed at ss_cold (5.98 GHz) and gates nothing. Recorded runs
 outside CI (the trim sweep over all 64 codes, the crossings, the trim bench at the bottom of the
 band, the supply current by block) are in `doc/recorded_runs.md`; the trim bench's integration

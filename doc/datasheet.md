@@ -83,14 +83,19 @@ settling line of the residual budget below.
 
 | Contribution to the residual phase | Plan | Measured (same CI run) |
 |---|---|---|
-| Final code within one local step | 0.40 deg | half of the largest step near mid code, 0.19 deg (trim_step_mid 0.389 deg at tt) |
+| Final code within one local step | 0.40 deg | up to one local step below the detector's zero, 0.389 deg at tt (trim_step_mid) |
 | Comparator input offset, 1.5 mV at 3 sigma, over the detector gain | 0.30 deg | 0.31 deg at the lowest fitted gain, 4.83 mV/deg at ss_hot; the ten samples' trip points lie within ±1.94 mV, 0.30 deg at their fitted gain of 6.5 mV/deg |
 | Detector offset from quad mismatch and self-mixing, 3 sigma | 0.40 deg | not measured apart; inside the mismatch samples below |
 | Settling and noise at the decision | 0.10 deg | 0.04 deg (detector_settling 0.108 code) |
 | Skew between the detector taps and the mixer gates | 0.10 deg | not measured apart |
 
-The whole of it is measured as the residual phase: 0.40 degree at the worst corner and 0.31
-degree over the ten mismatch samples (calmodel), 0.31 degree after the chain's first calibration.
+The search keeps a trial bit while the comparator reads the phase below 90 degrees, so it ends on
+the highest code whose phase lies below the detector's zero, up to one whole local step away.
+The whole of it is measured as the residual phase, starting from the benches' 24 fF on i_p:
+0.40 degree at the worst corner and 0.31 degree over the ten mismatch samples (calmodel), 0.31
+degree after the chain's first calibration. The plan's column sums to 1.3 degree, inside the
+1.5 degree row. The 0.7 degree stretch row holds on the ten samples of the CI run only. With the
+whole-step floor and the comparator's and the detector's offsets, other samples can miss it.
 
 ## Calibration model
 
@@ -162,6 +167,15 @@ own. The table was printed by `python3 doc/plot_datasheet.py --rows` from that r
 `spec/table.md` files and pasted here. The CI run of commit dc2898f, which differs from a0bc6d2 in
 documents and the pending list only, printed the same table.
 
+The chain, recalibration and calmodel benches add 24 fF from i_p to ground, so that the loop has
+an error of several degrees to correct. The whole-IP rows before and after calibration, the
+recalibration rows and the model rows are all measured with that skew, and "I/Q phase error
+before calibration" (5.157 degrees whole IP, 5.181 model) is the error with that skew, not the
+IP's own. The IP's own error before trim is the trim bench's mid-code row, "I/Q phase error at
+the mid code, before trim", at code 32 with no skew added. The chain bench feeds both mixer
+quads from the IP's supply, so "Supply power with calibration running" includes their bias
+current.
+
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
 | Whole IP with the SAR co-simulated: I/Q phase error after calibration | at most 1.5 deg | 0.12001 deg | tt | extracted layout, other blocks schematic | met on the schematic |
@@ -212,9 +226,11 @@ Rows missed and still open, with their reasons, are in `signoff/pending`: dac_se
 10.5 ns, 10.45 at ff_hot). trim_step_mid is met, 0.389 degree at tt, but hand runs of the same
 deck at a 2.5 ps step and with the trapezoidal method give 0.395 and 0.400 degree, so its margin
 lies within the spread of the integration (`signoff/pending`, trim_step_mid_margin; design note
-"Trim bench at a 5 ps gear step: a beat in the detector and the LO read 0.6% low"). The 0.7 degree stretch rows of the residual are met at the four
-corners (0.40 degree at ss_hot) and over the mismatch run (0.31 degree, sample 5 at tt), and the
-6 GHz stretch row of the tuning range is missed at ss_cold (5.98 GHz); stretch rows gate nothing.
+"Trim bench at a 5 ps gear step: a beat in the detector and the LO read 0.6% low"). The 0.7
+degree stretch rows of the residual are met at the four corners (0.40 degree at ss_hot) and on
+the ten samples of the mismatch run (0.31 degree, sample 5 at tt). Other samples can miss the
+0.7 degree row (section "Calibration"). The 6 GHz stretch row of the tuning range is missed at
+ss_cold (5.98 GHz). Stretch rows gate nothing.
 The run took 51.6 minutes on 8 cores (`doc/cpu_time.rst`).
 
 ## Supply current
@@ -237,8 +253,8 @@ architecture's power budget.
 | Total | 18.47 mA | 22.4 mW | 18.1 mA, 21.9 mW |
 
 The core draws 1.7 mA more than its budget and the buffers 1.0 mA less; the total is 0.4 mA
-over. The chain's power row, 24.2 mW at tt, is the average from enable to `cal_done`, with the
-start-up and the comparator's decisions in it.
+over. The chain's power row, 24.2 mW at tt, is the average from enable to `cal_done` of the
+bench's supply, which also feeds the two mixer quads, so it is not a figure of the IP alone.
 
 ## Image rejection
 
@@ -246,7 +262,8 @@ A receiver that mixes down with this LO rejects its image by
 IRR = 10 log10((1 + 2g cos(phi) + g^2) / (1 - 2g cos(phi) + g^2)), with phi the I/Q phase error
 and g the amplitude ratio of the two LO pairs. The table takes at each corner the largest phase
 error after calibration (the chain's first calibration, the recalibration and the model's
-residual) and the amplitude imbalance of the trim bench, from the CI run of commit a0bc6d2, and
+residual, each starting from the benches' 24 fF on i_p) and the amplitude imbalance of the
+trim bench, from the CI run of commit a0bc6d2, and
 was printed by `python3 doc/plot_datasheet.py --image-rejection` from that run's values. The
 mixers' own mismatch is not included.
 
@@ -281,6 +298,8 @@ at tt, within the 0.4 degree step limit, and 0.404 over all 64 codes (tt, codes 
 
 ![Calibration trace](plots/calibration.png)
 
+The chain bench adds 24 fF on i_p, so the trace starts 5.16 degrees from 90 at tt.
+
 ![Model against transistors](plots/model.png)
 
 ![Drawn core](qvco_core_layout.png)
@@ -290,8 +309,7 @@ The drawn QVCO core (133.0 by 221.2 um), rendered by `make layout-picture`.
 ## Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in transient. The only noise
-figure used here is the tank's input-referred noise current density, about 20 pA per root hertz
-at 5.5 GHz at tt (19 to 21 over the corners, CI run of commit a64370b), an estimate from a .noise
-run at the enabled operating point (startup bench),
-which sizes the seeded noise current that starts the oscillation. Phase noise is not specified
-and not estimated.
+figure used here is the tank's input-referred noise current density, the mean over 5.4 to
+5.6 GHz of a .noise run at the enabled operating point (band 2, code 32). The startup bench
+prints it as noise_density_pa in every run and sizes its seeded noise current from it. Phase
+noise is not specified and not estimated.
