@@ -194,6 +194,50 @@ no rejected points, so trap gains nothing there (tune at tt, 45 ns: 13,805 point
 Measured
 --------
 
+The CI run of commit 6fc84e9 (the schedule above, documents changed since 07961ba) ended green in
+62.9 minutes (13:28:35 to 14:31:26), ``.ci/run`` on a clean clone with an empty HOME. Beside
+it ran only the sampling script and a few seconds of file listing and search, no simulation. The
+rows of nuthatch_lo took 61.3 minutes (3675 s) and its faults 64 s; qvco_core passed beside it
+(its rows 402 s). The table of rows printed by ``doc/plot_datasheet.py --rows`` from this run
+equals that of commit a0bc6d2 line for line. CPU time, sampled as below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+   * - chain, both decks
+     - 4 corners, two processes each
+     - 175
+   * - trim
+     - 4 corners and 10 samples at tt
+     - 99
+   * - calmodel
+     - 4 corners and 10 samples at tt
+     - 77
+   * - startup
+     - 4 corners
+     - 48
+   * - tune
+     - 4 corners
+     - 34
+   * - dac_step
+     - 4 corners
+     - 16
+   * - qvco_core core bench
+     - 4 corners
+     - 13
+   * - dac, bias, comparator_check, the five faults, sar_flow, DRC, LVS, extraction and make
+     -
+     - about 6
+
+467 CPU-minutes in all, 58 minutes of 8 fully used cores, against 354 and 384 for the same work
+in the runs of commits dc2898f and a0bc6d2. Every bench took more CPU time than in the run of
+commit a0bc6d2 for the same figures, by 14% (dac_step) to 41% (startup), so the machine ran
+slower per core than in those runs; the cause was not traced. This run misses the 60 minutes
+that CI must end within.
+
 The CI run of commit dc2898f (documents and the pending list changed since a0bc6d2, nothing
 that runs) ended green in 48.1 minutes (04:41:39 to 05:29:42), ``.ci/run`` on a clean clone with
 an empty HOME and no other work on the machine. The rows of nuthatch_lo took 47.3 minutes

@@ -16,7 +16,9 @@ it, with the main curves.
 Figures are from the CI run of commit a0bc6d2 (`.ci/run` on a clean clone with an empty HOME,
 `signoff run` on both configurations, 51.6 minutes on 8 cores, within the 60 that CI must end
 within and over the 45 aimed at; `doc/cpu_time.rst`). The CI run of commit dc2898f, which
-differs from it in documents and the pending list only, printed the same table in 48.1 minutes. Every bench that holds
+differs from it in documents and the pending list only, printed the same table in 48.1 minutes,
+and that of commit 6fc84e9, documents only again, printed it in 62.9 minutes on a machine that ran
+slower per core, over the 60 that CI must end within. Every bench that holds
 qvco_core simulates its extracted layout (Magic, wiring capacitance), with the other blocks as
 schematics. The worst of the four corners is given; "tt, 10 samples" is the fixed-seed mismatch
 run. nuthatch_lo ends `SIGNOFF OPEN`, its one failing row, dac_settling, standing in
@@ -26,8 +28,10 @@ datasheet has every row.
 The chain, recalibration and calmodel benches add 24 fF from i_p to ground, so that the loop has
 several degrees to correct (5.16 degrees before calibration at tt). Every row after calibration
 below (main_typical, main_corners, recal_phase and the two residual rows) starts from that skew.
-The IP's own I/Q error before trim is the trim bench's mid-code row, code 32 with no skew added,
-0.006 degree at tt; the core alone at code 32 reads at most 0.205 degree (core_mid_error).
+The IP's own I/Q error before trim is the trim bench's mid-code row, code 32 with no skew added:
+0.006 degree at tt, -0.24 to +0.10 degree over the four corners and -0.61 to +1.18 degree over the
+ten mismatch samples (trim bench logs of the CI run of commit 6fc84e9, whose table equals that of
+a0bc6d2).
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|

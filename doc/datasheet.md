@@ -94,8 +94,9 @@ the highest code whose phase lies below the detector's zero, up to one whole loc
 The whole of it is measured as the residual phase, starting from the benches' 24 fF on i_p:
 0.40 degree at the worst corner and 0.31 degree over the ten mismatch samples (calmodel), 0.31
 degree after the chain's first calibration. The plan's column sums to 1.3 degree, inside the
-1.5 degree row. The 0.7 degree stretch row holds on the ten samples of the CI run only. With the
-whole-step floor and the comparator's and the detector's offsets, other samples can miss it.
+1.5 degree row. The 0.7 degree stretch row over mismatch is shown for the ten samples of the CI
+run alone. With the whole-step floor and the comparator's and the detector's offsets, other
+samples can miss it.
 
 ## Calibration model
 
@@ -164,15 +165,17 @@ blocks), the schematic alone where the bench holds no part of the core, the cali
 fitted to the extracted core at that corner and sample, or the RTL. The signoff command's status
 reads "on the schematic" wherever a bench also holds schematic blocks. The status column is the signoff command's
 own. The table was printed by `python3 doc/plot_datasheet.py --rows` from that run's
-`spec/table.md` files and pasted here. The CI run of commit dc2898f, which differs from a0bc6d2 in
-documents and the pending list only, printed the same table.
+`spec/table.md` files and pasted here. The CI runs of commits dc2898f and 6fc84e9, which differ
+from a0bc6d2 in documents and the pending list only, printed the same table.
 
 The chain, recalibration and calmodel benches add 24 fF from i_p to ground, so that the loop has
 an error of several degrees to correct. The whole-IP rows before and after calibration, the
 recalibration rows and the model rows are all measured with that skew, and "I/Q phase error
 before calibration" (5.157 degrees whole IP, 5.181 model) is the error with that skew, not the
 IP's own. The IP's own error before trim is the trim bench's mid-code row, "I/Q phase error at
-the mid code, before trim", at code 32 with no skew added. The chain bench feeds both mixer
+the mid code, before trim", at code 32 with no skew added: 0.006 degree at tt, -0.24 to +0.10
+degree over the four corners and -0.61 to +1.18 degree over the ten mismatch samples (trim bench
+logs of the CI run of commit 6fc84e9, which printed this table). The chain bench feeds both mixer
 quads from the IP's supply, so "Supply power with calibration running" includes their bias
 current.
 
@@ -310,6 +313,7 @@ The drawn QVCO core (133.0 by 221.2 um), rendered by `make layout-picture`.
 
 ngspice has no periodic noise analysis, and its devices are silent in transient. The only noise
 figure used here is the tank's input-referred noise current density, the mean over 5.4 to
-5.6 GHz of a .noise run at the enabled operating point (band 2, code 32). The startup bench
-prints it as noise_density_pa in every run and sizes its seeded noise current from it. Phase
-noise is not specified and not estimated.
+5.6 GHz of a .noise run at the enabled operating point (band 2, code 32): 22.9 pA per root hertz
+at tt and 22.7 to 25.7 over the four corners (startup bench logs of the CI run of commit
+6fc84e9). The startup bench prints it as noise_density_pa in every run and sizes its seeded noise
+current from it. Phase noise is not specified and not estimated.
