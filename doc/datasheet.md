@@ -301,8 +301,6 @@ at tt, within the 0.4 degree step limit, and 0.404 over all 64 codes (tt, codes 
 
 ![Calibration trace](plots/calibration.png)
 
-The chain bench adds 24 fF on i_p, so the trace starts 5.16 degrees from 90 at tt.
-
 ![Model against transistors](plots/model.png)
 
 ![Drawn core](qvco_core_layout.png)
